@@ -1,0 +1,28 @@
+BOBLET range switch at 1 mA: full -> low -> full
+.param vdd=3.3 iload=1m cload=100p trim3=0 trim2=0 trim1=0 trim0=0
+.include pins.inc
+.include ../ip/boblet_ldo.spice
+
+* enable at 1 us in the full range; low at 40 us, full again at 60 us
+Ven ens 0 PWL(0 0 1u 0 1.01u {vdd})
+Ren ens en 1k
+Vrg rgs 0 PWL(0 {vdd} 40u {vdd} 40.01u 0 60u 0 60.01u {vdd})
+Rrg rgs range 1k
+
+Xdut vin 0 vout vsns vref ibias en range trim3 trim2 trim1 trim0 boblet_ldo
+Vsns vout vsns 0
+Cl vsns 0 {cload}
+* the load rises once the regulator is up
+Il vsns 0 PWL(0 0 20u 0 21u {iload})
+
+.control
+set num_threads=1
+tran 5n 80u
+meas tran vbefore avg v(vsns) from=35u to=40u
+let dev = abs(v(vsns) - vbefore)
+meas tran worst max dev from=40u to=80u
+let disturb = worst*1000
+echo disturb_mv = $&disturb
+echo vout_before_v = $&vbefore
+.endc
+.end

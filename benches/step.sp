@@ -1,0 +1,50 @@
+BOBLET load step: ilo -> ihi -> ilo with 1 us edges, 100 pF
+.param vdd=3.3 range=1 ilo=100u ihi=20m cload=100p trim3=0 trim2=0 trim1=0 trim0=0
+.include pins.inc
+.include ../ip/boblet_ldo.spice
+
+* enable at 1 us, range held; the load rises to ilo once the regulator is up
+* (a current drawn from an unregulated output pulls it far below ground), and
+* the regulator has settled by 55 us
+Ven ens 0 PWL(0 0 1u 0 1.01u {vdd})
+Ren ens en 1k
+Vrg rgs 0 {range*vdd}
+Rrg rgs range 1k
+
+Xdut vin 0 vout vsns vref ibias en range trim3 trim2 trim1 trim0 boblet_ldo
+Vsns vout vsns 0
+Cl vsns 0 {cload}
+Il vsns 0 PWL(0 0 20u 0 21u {ilo} 60u {ilo} 61u {ihi} 75u {ihi} 76u {ilo})
+
+.control
+set num_threads=1
+tran 2n 90u
+meas tran vlo avg v(vsns) from=55u to=60u
+meas tran minup min v(vsns) from=60u to=75u
+meas tran maxup max v(vsns) from=60u to=75u
+meas tran vhi avg v(vsns) from=70u to=75u
+meas tran mindown min v(vsns) from=75u to=90u
+meas tran maxdown max v(vsns) from=75u to=90u
+
+* each edge against the level settled before it: a dip below it is undershoot,
+* a rise above it overshoot, on the load edge and on its release alike
+let under_up = (vlo - minup)*1000
+let under_down = (vhi - mindown)*1000
+let over_up = (maxup - vlo)*1000
+let over_down = (maxdown - vhi)*1000
+let under = under_up
+if under_down > under
+  let under = under_down
+end
+let over = over_down
+if over_up > over
+  let over = over_up
+end
+echo undershoot_mv = $&under
+echo overshoot_mv = $&over
+echo undershoot_load_mv = $&under_up
+echo overshoot_release_mv = $&over_down
+echo vout_lo_v = $&vlo
+echo vout_hi_v = $&vhi
+.endc
+.end

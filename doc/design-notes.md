@@ -1,0 +1,142 @@
+# BOBLET design notes
+
+Each entry is a failure met while building the circuit or its benches, with its cause and the fix
+that went in. Figures are from the schematic at the typical corner (tt, 3.3 V, 27 C) unless an
+entry says otherwise.
+
+## Circuit
+
+**Bias tree, mirror error.** The first bias tree was a plain NMOS mirror. Its outputs moved by
+more than the 5 % budget between 1.8 V and 3.6 V, because the output devices saw the full supply
+change on their drains. The tree is now cascoded, with the cascode gate taken from the 1 uA
+reference through 250 kohm of rppd. The block bench (bias_blk) reads 4.1 % worst error over the
+three corners.
+
+**Control block, late pull-up release and crowbar current.** In the first control block the pg
+pull-up let go after Vout had already started to rise, and the timer Schmitt triggers drew
+current while their inputs sat mid-rail. The release timer now fires 0.55 to 0.94 us after enable,
+and the timer Schmitt triggers use long devices (L = 2 and 4 um) to cap the current.
+
+**Divider, phase lag at fb.** The string's own spread capacitance (about 1 pF) against its
+240 kohm lagged fb by 23 degrees at 1 MHz, inside the loop's bandwidth. Two cmim now make fb a
+capacitive 0.5 divider of Vout above about 250 kHz (5.0 pF from Vout, 4.67 pF to ground, the
+difference being the fb load), so the divider stays flat through the unity-gain frequency.
+
+**Divider, simulation time.** The string was first written as 2046 unit resistors. Every bench
+ran about five times slower. The generator now merges the units between two taps into one bar of
+the same total length (head length 0.2709 um per merged unit), so the ratios are unchanged and the
+string has 17 elements.
+
+**Push and sink mismatch in the current amplifier.** The first current amplifier took its push
+source from a plain PMOS mirror and its sink from a plain NMOS mirror. Channel-length modulation
+made their DC currents differ by several percent of the OTA output current, which moved Vout with
+load. The sink is now cascoded, with the cascode gate from a stacked diode, and the push source is
+a replica common-gate stage at the same bias with long (L = 4 um) mirror devices. diff_blk reads
+a DC balance of 0.3 nA.
+
+**Missing ibd wire.** The differentiator's fixed bias input was left unconnected in the first top
+level. The common-gate stage then ran on the tracking current alone and the loop had no fast path
+at light load. The top now wires ibd from the bias block.
+
+**Positive loop through the tracking bias.** The load-tracking bias raises the sink through the
+fast common-gate path, but the push through its slower replica. A bias step therefore pulled pg
+down before the push caught up, which raised the load current and the bias further. A 1 us RC
+filter (2 x 240 squares of rppd and 1.9 pF of cmim) now sits between the sense device and both
+tracking sinks.
+
+**Operating point stuck at 20 mA.** With the OTA tail fixed at 4 uA, the OTA output branches
+could not supply the DC error left by the 20 mA tracking currents, and the full load latched the
+output low. The OTA now has a load-tracking tail (1/250 of the enabled pass width), so its gm and
+output current rise with load.
+
+**Output collapse at low vin and 20 mA.** The trim bench's held walk showed Vout falling to
+0.67 V at 2.4 V and 20 mA at tt, and to about zero at 1.8 V. Two causes stacked up. The OTA's
+diode loads (2 x 4 um) carried 26 uA from the load-tracking tail, so their Vgs rose to within
+50 mV of the tail node and the input pair went into triode; the OTA then could not steer its
+tail. The current amplifier's reference cascode was a stacked diode, two Vgs above ground, which
+left the PMOS mirror feeding it near triode and made the sink's floor about 1 V, while pg sits
+near 0.7 V at 20 mA and 1.8 V; the push then exceeded the sink by 13 uA. The OTA loads and output
+mirrors are now 8 x 4 um (two fingers), and every mirror of the current amplifier is a wide-swing
+cascode: cascode gates from diodes of about a fifth of the W/L, fed by the fixed bias plus a copy
+of the common-gate current, so they follow the load and start up. The push source's replica now
+has the same PMOS cascode mirror as the sink's path, so both common-gate stages see the same drain
+level. The whole circuit then reads 1.204 to 1.183 V at 1.8 V and 1.209 to 1.214 V at 3.3 V over
+0 to 20 mA (whole bench at tt, vdd 1.8 and 3.3 V, schematic). A first wide-swing version with
+the cascode bias at a quarter W/L left the bottom devices so near triode that a 10 mV difference
+between nd and kc put the sink 2 % above the push, and Vout 2.9 % high.
+
+**Low range and light load unstable.** The stab bench first read 1 to 21 degrees of phase margin
+in the low range. The hand pole table gave the cause: Ai x Cf was 1.2 pF in the low range, while
+2.5 pF at 1 mA and more than 10 pF at zero load with 100 pF were needed against about 9 pF at pg.
+Three changes closed it at tt. The 6 pF pg-vin capacitor went, since it only slowed pg (C1 is now
+3 to 4 pF of gates and wire). Ai rose from 8 to 12 and Cf to 0.92 pF, with a 0.17 pF section
+joined in the low range, so Ai x Cf is 11 pF full and 13 pF low. A 7 pF cmim (Cm) from pg to the
+pass drains makes the array a local integrator where gm2 is much larger than s CL, so the loop
+gain levels off at Ai Cf / Cm (1.6 full, 1.9 low) instead of rising with gm2 / CL.
+
+**Miller capacitor on the wrong side.** Cm first went from pg to vsns, on the load side of the
+Tian probe. With the pass drains cut, divider, OTA, pg and Cm then formed a positive loop, and the
+cut loop gain had right-half-plane poles. Cm now sits on the pass drains, like the array's own
+gate-drain capacitance, and the probe cuts the OTA and common-gate loops.
+
+**Ai x Cf close to Cm.** With the two nearly equal, the loop gain lay flat near 0 dB over a decade,
+and the phase margin jumped between 25 and 124 degrees with a few tens of femtofarads at vout.
+Ai x Cf / Cm is now held between about 1.5 and 2. At 2.4 the crossover fell into the common-gate
+path's roll-off, and the low-range margin at 2 mA, 10 pF dropped to 53 degrees.
+
+**OTA tracking tail too large in the full range.** At 1/100 of the array the tracking tail put the
+OTA loads' drains above the pair's common source at 20 mA, and Vout rose to 1.47 V. The tracking
+tail is 1/100 of segment 0 in the low range, for the low-range undershoot, and 1/250 of the array
+in the full range.
+
+**Push source too slow or too fast.** The push source follows the tracking bias through its
+replica, the sink through the fast common-gate path. With 13 x 128 um2 of gate on dq the push
+lagged on load release, drove pg up, and Vout fell 0.59 V after the release edge. With a fast push
+(16u/2u) the overshoot rose to 165 mV; with W/L 2 (8u/4u) the DC balance at 20 mA was 0.4 % off.
+The push devices are 22u/2.8u (W/L 8, half the gate area).
+
+**Offset from a smaller low-range tail.** Halving the OTA tail in the low range helped the phase
+margin, but the remaining push and sink mismatch then put Vout 2 % high at 10 uA. The OTA has a
+third tail unit instead (6 uA full, 1.5 uA low at no load).
+
+## Benches
+
+**Shared bias reference in the Tian probe.** The two copies of the regulator in the stab bench
+first shared one ibias source, so the injected AC current reached both copies. Each copy now has
+its own 1 uA source with its 100 Mohm.
+
+**Trim search by operating points.** The trim bench was planned as DC points in one ngspice
+process (first one operating point per point, then DC sweeps of a code source through smooth bit
+functions). Neither converges in this circuit: Newton iteration, gmin stepping and source
+stepping fail on an operating point with en high, and a DC walk that starts with en low and
+raises it loses convergence at load and range steps (at the first 2 mA step at -40 C, whichever
+way the load was modelled). ngspice's transient operating point (`optran`) fails at some points
+too, and its supply ramp leaves every later DC sweep at zero without an error. The trim bench is
+now two short transients in one folder: the search steps the code every 3 us at 27 C, and the
+held walk steps vin through 3.6, 3.0, 2.4 and 1.8 V at each range and load, once per
+temperature. Each judged value is the mean of the last 0.5 us of its step. A run takes about
+80 s at tt.
+
+**Operating points that do not converge.** The same failures left some AC operating points with
+Vout pulled negative by the current load (loopgain at slow_cold printed -105 dB). The AC benches
+(stab, psrr, noise, loopgain) now take their operating point from a 60 us power-up transient
+(`optran`), and every transient bench starts with en low, where the plain operating point
+converges, and enables the regulator at 1 us. The 1 uA ibias source now runs out of compliance
+0.2 V below vin, so the pin cannot float far above vin while the bias block is off.
+
+**Current loads at power-up.** A bench whose current load draws from the first instant pulls an
+output that is not yet regulated far below ground (-20 V in the stab bench at 2 mA), and the
+time step then collapses. Every bench now raises its current load at 20 us, once the regulator
+is up. A reverse clamp at vout was tried for this and dropped, since it only served the benches.
+
+**Step bench, one direction an edge.** The step bench first measured the dip on the load edge and
+the rise on the release edge only. A design with a slow push source dipped 0.59 V after the
+release, unseen. The bench now measures dip and rise on both edges, each against the level settled
+before the edge.
+
+**Noise bench input.** `.noise` needs an input source with an AC value; the first deck named the
+reference source, which carries none. The bench now has its own input source, and the output
+noise does not depend on it.
+
+**Split log lines.** ngspice writes its notes to stderr, which split printed values in a merged
+log. The command benches now keep stdout and stderr apart and check both for errors.
