@@ -4,6 +4,9 @@
 Vin vin 0 {vdd}
 Vref vrefs 0 0.6
 Rref vrefs vref 10k
+* the reference line's own capacitance; without it the vref node is so light
+* that the time step collapses when the soft-start switch closes
+Cref vref 0 2p
 
 * 1 uA bias reference with its source impedance
 * It runs out of compliance 0.2 V below vin, as the chip's mirror would, so the

@@ -17,6 +17,7 @@ set signals {vin en range load code}
 # with en low. DC sweeps lose convergence in this circuit at load and range
 # steps, and an operating point with en high does not converge from scratch.
 set dwell 3e-6
+set hold_dwell 8e-6
 set window 0.5e-6
 set levels {3.6 3.0 2.4 1.8}
 set temps {-40 27 85}
@@ -30,8 +31,10 @@ for {set k -7} {$k <= 7} {incr k} {
 }
 
 # hold: the code held, vin stepped down at each range and load in turn;
-# load and range move at the highest vin. en rises over 1 us: with a 10 ns
-# edge the time step collapses at -40 C.
+# load and range move at the highest vin. vin moves over 2 us and each level
+# is held 8 us: in the low range at no load, the 1 uA OTA tail slews pg
+# slowly after a vin step, and a 3 us level was judged before it settled.
+# en rises over 1 us: with a 10 ns edge the time step collapses at -40 C.
 set hold [list [dict create vin 3.3 en 0 range 1 load 0 code 0 length 1e-6 tag ""]]
 lappend hold [dict create vin 3.3 en 1 range 1 load 0 code 0 edge 1e-6 length 19e-6 tag ""]
 set state [dict create vin 3.3 en 1 range 1 load 0 code 0]
@@ -51,7 +54,7 @@ foreach case {{1 0} {1 0.02} {0 0.002} {0 0}} {
     }
     foreach vin $levels {
         dict set state vin $vin
-        lappend hold [dict merge $state [list edge 0.5e-6 length $dwell tag "hold $range $load $vin"]]
+        lappend hold [dict merge $state [list edge 2e-6 length $hold_dwell tag "hold $range $load $vin"]]
     }
 }
 
@@ -76,6 +79,7 @@ proc deck {file plan code analyses} {
 Vin vin 0 [measure::pwl_source [dict get $points vin]]
 Vref vrefs 0 0.6
 Rref vrefs vref 10k
+Cref vref 0 2p
 Bibias vin ibias I = 1u*min(1, max(0, (V(vin) - V(ibias))/0.2))
 Ribias vin ibias 100meg
 Vcode codestep 0 [measure::pwl_source [dict get $points code]]

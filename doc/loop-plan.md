@@ -28,11 +28,27 @@ the pass array's ro, so no resistive output pole helps.
 ## Table
 
 The table below is printed by doc/loop_plan.tcl from the sizes in that script; its gm values use
-the EKV interpolation with n = 1.4. C1 is 11 pF in the script (the 6 pF pg capacitor plus the
-gates of the enabled segments); the stab bench sees more, because the gates of disabled segments
-stay on pg.
+the EKV interpolation with n = 1.4. With the pass block's 7 pF Miller capacitor Cm beside the
+fast path, the effective Miller capacitance is Cc = Cm + Ai x Cf (Ai = 12, Cf = 0.92 pF full and
+1.09 pF low). C1 is 3.5 pF of gates and wire, and the split pole uses the full two-stage form
+gm2 Cc / (C1 CL + Cc (C1 + CL)), since Cc is now larger than C1.
 
-TABLE
+| range | load | CL | gm1 (uS) | Cc (pF) | gm2 (mS) | slow UGF (MHz) | output pole (MHz) | CG pole (MHz) | pole / UGF | CG / UGF | PM estimate (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| full | 0mA | 10pF | 85 | 18.0 | 0.93 | 0.38 | 9.55 | 10.0 | 25.4 | 26.4 | 86 |
+| full | 0mA | 100pF | 85 | 18.0 | 0.93 | 0.38 | 1.20 | 10.0 | 3.2 | 26.4 | 70 |
+| full | 0.2mA | 10pF | 96 | 18.0 | 5.12 | 0.43 | 52.80 | 11.9 | 124.1 | 27.9 | 87 |
+| full | 0.2mA | 100pF | 96 | 18.0 | 5.12 | 0.43 | 6.63 | 11.9 | 15.6 | 27.9 | 84 |
+| full | 2mA | 10pF | 196 | 18.0 | 24.45 | 0.87 | 252.05 | 29.2 | 290.8 | 33.7 | 88 |
+| full | 2mA | 100pF | 196 | 18.0 | 24.45 | 0.87 | 31.66 | 29.2 | 36.5 | 33.7 | 87 |
+| full | 20mA | 10pF | 1197 | 18.0 | 92.94 | 5.28 | 958.04 | 202.3 | 181.4 | 38.3 | 88 |
+| full | 20mA | 100pF | 1197 | 18.0 | 92.94 | 5.28 | 120.36 | 202.3 | 22.8 | 38.3 | 86 |
+| low | 0mA | 10pF | 22 | 20.1 | 0.13 | 0.09 | 1.36 | 2.1 | 15.9 | 24.7 | 84 |
+| low | 0mA | 100pF | 22 | 20.1 | 0.13 | 0.09 | 0.17 | 2.1 | 2.0 | 24.7 | 61 |
+| low | 0.2mA | 10pF | 49 | 20.1 | 2.46 | 0.20 | 25.65 | 5.4 | 131.2 | 27.4 | 87 |
+| low | 0.2mA | 100pF | 49 | 20.1 | 2.46 | 0.20 | 3.23 | 5.4 | 16.5 | 27.4 | 84 |
+| low | 2mA | 10pF | 299 | 20.1 | 9.30 | 1.19 | 97.08 | 34.6 | 81.8 | 29.1 | 87 |
+| low | 2mA | 100pF | 299 | 20.1 | 9.30 | 1.19 | 12.24 | 34.6 | 10.3 | 29.1 | 82 |
 
 ## Against the stab bench
 
