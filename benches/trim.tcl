@@ -23,6 +23,8 @@ set levels {3.6 3.0 2.4 1.8}
 set temps {-40 27 85}
 
 # search: codes -8..7 at 27 C, 3.3 V, 1 mA, full range
+# Both transients keep the step at 20 ns or less: with 100 ns steps the time
+# step collapsed at the en and range edges.
 set search [list [dict create vin 3.3 en 0 range 1 load 0 code -8 length 1e-6 tag ""]]
 lappend search [dict create vin 3.3 en 1 range 1 load 0 code -8 edge 1e-6 length 19e-6 tag ""]
 lappend search [dict create vin 3.3 en 1 range 1 load 1e-3 code -8 edge 1e-6 length 8e-6 tag "code -8"]
@@ -127,7 +129,7 @@ proc measures {plan name} {
 set plan [measure::schedule $search $signals $window]
 set stop [dict get $plan stop]
 set file [file join $env(SIGNOFF_DIR) search.sp]
-deck $file $plan 0 [list "option temp=27" "tran 20n $stop 0 100n" {*}[measures $plan search]]
+deck $file $plan 0 [list "option temp=27" "tran 20n $stop 0 20n" {*}[measures $plan search]]
 puts "trim: search over [llength [dict get $plan windows]] codes, [format %.0f [expr {$stop*1e6}]] us"
 if {[catch {measure::run_ngspice $env(SIGNOFF_DIR) $file} text]} {
     puts stderr "trim: $text"
@@ -153,7 +155,7 @@ set plan [measure::schedule $hold $signals $window]
 set stop [dict get $plan stop]
 set analyses {}
 foreach temp $temps {
-    lappend analyses "option temp=$temp" "tran 20n $stop 0 100n"
+    lappend analyses "option temp=$temp" "tran 20n $stop 0 20n"
     foreach line [measures $plan hold] {
         lappend analyses [string map [list "hold_" "hold[lsearch $temps $temp]_"] $line]
     }

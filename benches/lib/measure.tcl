@@ -265,10 +265,8 @@ proc measure::nodesets {text} {
 # the transient and at vin in the analysis, which starts from .nodeset values
 # of every node. Current loads (lines "Il... n+ n- value") rise only at 20 us,
 # once the regulator is up: a current drawn from an output that is not yet
-# regulated pulls it far below ground. The transient runs at reltol 1e-3; it
-# only has to land near the operating point, which the analysis then solves at
-# the project's tolerance. Returns the analysis log's text; errors of the
-# measures named in may_fail are let through.
+# regulated pulls it far below ground. Returns the analysis log's text; errors
+# of the measures named in may_fail are let through.
 proc measure::settle_and_run {folder name circuit control may_fail} {
     set lines [split $circuit "\n"]
     set index [lsearch -regexp $lines {^Ven\s+ens\s+0\s}]
@@ -292,7 +290,6 @@ proc measure::settle_and_run {folder name circuit control may_fail} {
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-option reltol=1e-3
 tran 20n 50u 49.9u
 wrdata $values all
 .endc

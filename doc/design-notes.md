@@ -134,6 +134,15 @@ the rise on the release edge only. A design with a slow push source dipped 0.59 
 release, unseen. The bench now measures dip and rise on both edges, each against the level settled
 before the edge.
 
+**Reference node too light.** With the reference fed through 10 kohm and nothing but junctions on
+vref, the time step collapsed ("trouble with node vref") when the soft-start switch closed, in
+about half of the trim runs and some whole-circuit runs. The benches now put 2 pF on the
+reference line, as its wiring from the bandgap would.
+
+**Trim levels judged before they settled.** In the low range at no load the OTA tail is 1 uA, so
+pg slews slowly after a vin step, and the first trim bench judged its 3 us levels before Vout had
+settled (0.85 V at 1.8 V). Each held level now lasts 8 us, with 2 us vin edges.
+
 **Noise bench input.** `.noise` needs an input source with an AC value; the first deck named the
 reference source, which carries none. The bench now has its own input source, and the output
 noise does not depend on it.
