@@ -34,9 +34,9 @@ out by a short script (ip/gen_div.tcl) beside it.
 |---|---|---|
 | boblet_ldo | ip/boblet_ldo.spice | top level: wires the six blocks, nothing else |
 | boblet_bias | ip/boblet_bias.spice | cascoded NMOS tree from the 1 uA reference: vbp for the OTA tail, ibd for the differentiator; branches scaled by the range |
-| boblet_ota | ip/boblet_ota.spice | PMOS-input symmetric OTA, B = 1, with a load-tracking tail |
-| boblet_diff | ip/boblet_diff.spice | Cf (two sections, one joined in the full range) into a common-gate stage, PMOS and NMOS mirrors sinking 8 x the Cf current from pg; a replica push source; load-tracking bias through a 1 us filter |
-| boblet_pass | ip/boblet_pass.spice | ten 300 um x 0.5 um PMOS segments, nine behind PMOS source switches; 6 pF pg capacitor; pg pull-up |
+| boblet_ota | ip/boblet_ota.spice | PMOS-input symmetric OTA, B = 1, with a load-tracking tail (1/250 of the array full, 1/100 of segment 0 low) |
+| boblet_diff | ip/boblet_diff.spice | Cf (0.92 pF, plus 0.17 pF joined in the low range) into a common-gate stage; wide-swing cascoded PMOS and NMOS mirrors sink 12 x the Cf current from pg; a replica push source; load-tracking bias through a 1 us filter |
+| boblet_pass | ip/boblet_pass.spice | ten 300 um x 0.5 um PMOS segments, nine behind PMOS source switches; 7 pF Miller cmim from pg to the drains; pg pull-up |
 | boblet_div | ip/boblet_div.spice | 2046-unit rppd string, 16 taps, NMOS mux tree (offset binary), compensating capacitors at fb, 30 uA bleed leg |
 | boblet_ctrl | ip/boblet_ctrl.spice | Schmitt inputs, soft start of the reference (tau 1.85 us), pull-up release timer, range sequence with 2 us ramps of the source switches |
 
@@ -58,7 +58,38 @@ range falls.
 
 ## Results
 
-RESULTS
+From the CI run of 2026-12-24 on a clean clone (`bash .ci/run`, SIGNOFF OPEN, sign-off time 2300 s), every figure from the schematic; no block is drawn yet. Rows marked not measured had runs that stopped with a time-step collapse (design notes) or, for model_agreement, no bench; signoff/pending lists them.
+
+| row | limit | worst value | where | netlist | status |
+|---|---|---|---|---|---|
+| function_tt | at most 2.0 % | 0.8511 % | tt (1 values) | schematic | met |
+| function | at most 2.0 % | 1.934 % | fast_hot (3 values) | schematic | met |
+| vout_trim | at most 2.0 % | none | | | not measured |
+| vout_trim_mc | at most 2.0 % | none | | | not measured |
+| vout_untrimmed | reported (stretch) | none | | | not measured |
+| pm_full | at least 45 deg | 89.84 deg | slow_cold cload=10p iload=0 range=1 (24 values) | schematic | met |
+| pm_low | at least 45 deg | none | | | not measured |
+| undershoot_full | at most 150 mV | 140.1 mV | fast_hot ihi=20m ilo=100u range=1 (3 values) | schematic | met |
+| overshoot_full | at most 150 mV | 171 mV | slow_cold ihi=20m ilo=100u range=1 (3 values) | schematic | missed |
+| undershoot_low | at most 150 mV | 148.8 mV | fast_hot ihi=2m ilo=10u range=0 (3 values) | schematic | met |
+| overshoot_low | at most 150 mV | 119.3 mV | fast_hot ihi=2m ilo=10u range=0 (3 values) | schematic | met |
+| iq_full | at most 120 uA | 88.45 uA | tt range=1 (1 values) | schematic | met |
+| iq_low | at most 20 uA | 19.72 uA | tt range=0 (1 values) | schematic | met |
+| loop_gain_dc | at least 40 dB | 42.02 dB | slow_cold iload=20m range=1 (1 values) | schematic | met |
+| ota_saturation | at least 0 mV | -156.1 mV | slow_cold iload=20m range=1 (1 values) | schematic | missed |
+| pass_saturation | at least 0 mV | 270.1 mV | slow_cold iload=20m range=1 (1 values) | schematic | met |
+| startup_full | at most 20 us | 11.47 us | slow_cold range=1 rload=1e9 (6 values) | schematic | met |
+| startup_low | at most 20 us | 30.48 us | slow_cold range=0 rload=1e9 (6 values) | schematic | missed |
+| range_switch | at most 40 mV | 292.7 mV | fast_hot cload=10p iload=1m (6 values) | schematic | missed |
+| model_agreement | at most 20 % | none | | | not measured |
+| psrr_1k | at least 40 dB (stretch) | 43.63 dB | fast_hot iload=10m range=1 (3 values) | schematic | met |
+| noise | at most 80 uVrms (stretch) | 1405 uVrms | fast_hot iload=10m range=1 (3 values) | schematic | missed |
+| startup_overshoot | at most 60 mV | 0.242 mV | slow_cold cload=10p range=1 (12 values) | schematic | met |
+| range_ready | at most 150 mV | 69.62 mV | fast_hot cload=100p tready=3u (3 values) | schematic | met |
+| fast_path_sign | at most -10 mV | -37.8 mV | slow_cold (3 values) | schematic | met |
+| fast_path_sink | at least 50 uA | 15.3 uA | slow_cold (3 values) | schematic | missed |
+| ota_saturation_noload | at least 0 mV | 192.2 mV | fast_hot iload=0 range=1 (1 values) | schematic | met |
+
 
 ## Running it
 

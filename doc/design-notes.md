@@ -143,6 +143,15 @@ reference line, as its wiring from the bandgap would.
 pg slews slowly after a vin step, and the first trim bench judged its 3 us levels before Vout had
 settled (0.85 V at 1.8 V). Each held level now lasts 8 us, with 2 us vin edges.
 
+**Time step collapse at control edges (open).** In the trim bench, and in some settle transients
+of the AC benches, ngspice stops with "timestep too small" (reported at vref or ibias) about
+0.6 us after en rises, or about 3 us after range falls: the moments when the control block's
+Schmitt triggers and timers switch. Most mismatch seeds of the trim bench fail this way at tt and
+fast_hot. The whole-circuit, step and range benches, which drive en and range with 10 ns edges
+from plain sources, have not shown it. A 2 pF reference-line capacitor, 20 ns maximum steps and
+the project's own tolerance in the settle transients each removed some of the failures, but not
+all; the cause is not found yet. Those runs give no figure, and their rows stay pending.
+
 **Noise bench input.** `.noise` needs an input source with an AC value; the first deck named the
 reference source, which carries none. The bench now has its own input source, and the output
 noise does not depend on it.

@@ -52,4 +52,23 @@ gm2 Cc / (C1 CL + Cc (C1 + CL)), since Cc is now larger than C1.
 
 ## Against the stab bench
 
-COMPARISON
+Phase margin in degrees at tt, hand estimate from the table against the stab bench (schematic,
+the CI run named in the README):
+
+| range | CL | 0 | 200 uA | 2 mA | 20 mA |
+|---|---|---|---|---|---|
+| full | 10 pF | 86 / 91.2 | 87 / 99.0 | 88 / 118.8 | 88 / 137.0 |
+| full | 100 pF | 70 / 100.9 | 84 / 100.1 | 87 / 107.1 | 86 / 128.1 |
+| low | 10 pF | 84 / 70.9 | 87 / 58.3 | 87 / 52.1 | |
+| low | 100 pF | 61 / 89.4 | 84 / 84.8 | 82 / 76.4 | |
+
+The hand table follows the slow loop only. The stab bench cuts both loops at once, and its
+crossing is set by the fast path (its unity-gain frequency is 1 to 30 MHz, against 0.1 to 5 MHz
+for the slow loop above), so margins above 90 degrees appear where the fast path's Ai Cf / Cm
+plateau crosses 0 dB. The worst measured points are the low range at 10 pF and 200 uA to 2 mA,
+where the table misses the common-gate path's roll-off near the fast crossover; their gain
+margin is 5 to 7 dB.
+
+The first sizing (Ai = 8, Cf = 0.15 pF low and 0.38 pF full, a 6 pF pg capacitor and no Cm)
+gave a table with 2 to 22 degrees in the low range at 100 pF, and the stab bench measured 1 to
+21 degrees there; that agreement led to the present sizes (design notes).
