@@ -23,8 +23,9 @@ set levels {3.6 3.0 2.4 1.8}
 set temps {-40 27 85}
 
 # search: codes -8..7 at 27 C, 3.3 V, 1 mA, full range
-# Both transients keep the step at 20 ns or less: with 100 ns steps the time
-# step collapsed at the en and range edges.
+# Both transients keep the step at 20 ns or less; with 100 ns steps the time
+# step collapsed more often at the en and range edges (it still does in many
+# mismatch runs, see the design notes).
 set search [list [dict create vin 3.3 en 0 range 1 load 0 code -8 length 1e-6 tag ""]]
 lappend search [dict create vin 3.3 en 1 range 1 load 0 code -8 edge 1e-6 length 19e-6 tag ""]
 lappend search [dict create vin 3.3 en 1 range 1 load 1e-3 code -8 edge 1e-6 length 8e-6 tag "code -8"]
@@ -79,11 +80,7 @@ proc deck {file plan code analyses} {
 .include $root/ip/boblet_ldo.spice
 [join $functions \n]
 Vin vin 0 [measure::pwl_source [dict get $points vin]]
-Vref vrefs 0 0.6
-Rref vrefs vref 10k
-Cref vref 0 2p
-Bibias vin ibias I = 1u*min(1, max(0, (V(vin) - V(ibias))/0.2))
-Ribias vin ibias 100meg
+.include $root/benches/reference.inc
 Vcode codestep 0 [measure::pwl_source [dict get $points code]]
 Bcode code 0 V = V(codestep) + $code
 Bt3 t3s 0 V = V(vin)*smooth3(V(code))

@@ -58,17 +58,17 @@ range falls.
 
 ## Results
 
-From the CI run of 2026-12-24 on a clean clone (`bash .ci/run`, SIGNOFF OPEN, sign-off time 2300 s), every figure from the schematic; no block is drawn yet. Rows marked not measured had runs that stopped with a time-step collapse (design notes) or, for model_agreement, no bench; signoff/pending lists them.
+From the CI run of 2026-12-24 on a clean clone (`bash .ci/run`, SIGNOFF OPEN, sign-off time 2300 s), every figure from the schematic; no block is drawn yet. The worst value is taken from spec/values.csv of that run; for vout_trim, vout_trim_mc, vout_untrimmed and pm_low, where some runs stopped with a time-step collapse (design notes) and the run wrote no row values, it is read from the run folders' logs. Each unmet row is in signoff/pending with its figure.
 
 | row | limit | worst value | where | netlist | status |
 |---|---|---|---|---|---|
 | function_tt | at most 2.0 % | 0.8511 % | tt (1 values) | schematic | met |
 | function | at most 2.0 % | 1.934 % | fast_hot (3 values) | schematic | met |
-| vout_trim | at most 2.0 % | none | | | not measured |
-| vout_trim_mc | at most 2.0 % | none | | | not measured |
-| vout_untrimmed | reported (stretch) | none | | | not measured |
+| vout_trim | at most 2.0 % | 7.02 % | slow_cold (tt 5.35 %; fast_hot gave no value) | schematic | missed, 2 of 3 runs |
+| vout_trim_mc | at most 2.0 % | 124 % | worst of the 20 seed runs that ran; 40 of 60 gave no value | schematic | missed |
+| vout_untrimmed | reported (stretch) | -100 % to +20.5 % | the 20 seed runs that ran (5 did not start at 1 mA); nominal tt +0.47 % | schematic | not measured as a statistic |
 | pm_full | at least 45 deg | 89.84 deg | slow_cold cload=10p iload=0 range=1 (24 values) | schematic | met |
-| pm_low | at least 45 deg | none | | | not measured |
+| pm_low | at least 45 deg | 51.2 deg | fast_hot cload=10p iload=2m range=0 (17 of 18 points; slow_cold 100p 2m gave no value) | schematic | met where measured |
 | undershoot_full | at most 150 mV | 140.1 mV | fast_hot ihi=20m ilo=100u range=1 (3 values) | schematic | met |
 | overshoot_full | at most 150 mV | 171 mV | slow_cold ihi=20m ilo=100u range=1 (3 values) | schematic | missed |
 | undershoot_low | at most 150 mV | 148.8 mV | fast_hot ihi=2m ilo=10u range=0 (3 values) | schematic | met |
@@ -81,7 +81,7 @@ From the CI run of 2026-12-24 on a clean clone (`bash .ci/run`, SIGNOFF OPEN, si
 | startup_full | at most 20 us | 11.47 us | slow_cold range=1 rload=1e9 (6 values) | schematic | met |
 | startup_low | at most 20 us | 30.48 us | slow_cold range=0 rload=1e9 (6 values) | schematic | missed |
 | range_switch | at most 40 mV | 292.7 mV | fast_hot cload=10p iload=1m (6 values) | schematic | missed |
-| model_agreement | at most 20 % | none | | | not measured |
+| model_agreement | at most 20 % | none | no model bench yet | | not measured |
 | psrr_1k | at least 40 dB (stretch) | 43.63 dB | fast_hot iload=10m range=1 (3 values) | schematic | met |
 | noise | at most 80 uVrms (stretch) | 1405 uVrms | fast_hot iload=10m range=1 (3 values) | schematic | missed |
 | startup_overshoot | at most 60 mV | 0.242 mV | slow_cold cload=10p range=1 (12 values) | schematic | met |

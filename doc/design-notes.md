@@ -60,8 +60,7 @@ mirrors are now 8 x 4 um (two fingers), and every mirror of the current amplifie
 cascode: cascode gates from diodes of about a fifth of the W/L, fed by the fixed bias plus a copy
 of the common-gate current, so they follow the load and start up. The push source's replica now
 has the same PMOS cascode mirror as the sink's path, so both common-gate stages see the same drain
-level. The whole circuit then reads 1.204 to 1.183 V at 1.8 V and 1.209 to 1.214 V at 3.3 V over
-0 to 20 mA (whole bench at tt, vdd 1.8 and 3.3 V, schematic). A first wide-swing version with
+level. In the final circuit the trim bench's held walk (CI run, tt, schematic) reads 1.202, 1.192 and 1.177 V at 1.8 V and 20 mA at -40, 27 and 85 C, and the whole bench 0.85 % worst at 3.3 V. A first wide-swing version with
 the cascode bias at a quarter W/L left the bottom devices so near triode that a 10 mV difference
 between nd and kc put the sink 2 % above the push, and Vout 2.9 % high.
 
@@ -151,6 +150,12 @@ fast_hot. The whole-circuit, step and range benches, which drive en and range wi
 from plain sources, have not shown it. A 2 pF reference-line capacitor, 20 ns maximum steps and
 the project's own tolerance in the settle transients each removed some of the failures, but not
 all; the cause is not found yet. Those runs give no figure, and their rows stay pending.
+
+**No start-up at 1 mA on some mismatch seeds (open).** Five of the 20 mismatch seeds whose trim
+runs completed (CI run, tt and slow_cold, schematic) leave Vout near zero through the whole code
+search at 1 mA, and others sit 8 to 20 % off. The cause is not traced yet; the 1:12 sink mirror,
+whose single reference device sets the push and sink match, is the first suspect, since a few
+percent of mismatch there is more than the OTA's output current at light load.
 
 **Noise bench input.** `.noise` needs an input source with an AC value; the first deck named the
 reference source, which carries none. The bench now has its own input source, and the output
