@@ -136,7 +136,8 @@ before the edge.
 **Reference node too light.** With the reference fed through 10 kohm and nothing but junctions on
 vref, the time step collapsed ("trouble with node vref") when the soft-start switch closed, in
 about half of the trim runs and some whole-circuit runs. The benches now put 2 pF on the
-reference line, as its wiring from the bandgap would.
+reference line, as its wiring from the bandgap would. This removed some of the failures, not all
+(next entry).
 
 **Trim levels judged before they settled.** In the low range at no load the OTA tail is 1 uA, so
 pg slews slowly after a vin step, and the first trim bench judged its 3 us levels before Vout had

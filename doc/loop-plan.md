@@ -66,8 +66,8 @@ The hand table follows the slow loop only. The stab bench cuts both loops at onc
 crossing is set by the fast path (its unity-gain frequency is 1 to 30 MHz, against 0.1 to 5 MHz
 for the slow loop above), so margins above 90 degrees appear where the fast path's Ai Cf / Cm
 plateau crosses 0 dB. The worst measured points are the low range at 10 pF and 200 uA to 2 mA,
-where the table misses the common-gate path's roll-off near the fast crossover; their gain
-margin is 5 to 7 dB.
+where the table misses the common-gate path's roll-off near the fast crossover. The low range
+at 10 pF has only 5.1 to 6.4 dB of gain margin at tt (stab bench, same run).
 
 The first sizing (Ai = 8, Cf = 0.15 pF low and 0.38 pF full, a 6 pF pg capacitor and no Cm)
 gave a table with 2 to 22 degrees in the low range at 100 pF, and the stab bench measured 1 to
