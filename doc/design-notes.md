@@ -117,11 +117,16 @@ temperature. Each judged value is the mean of the last 0.5 us of its step. A run
 80 s at tt.
 
 **Operating points that do not converge.** The same failures left some AC operating points with
-Vout pulled negative by the current load (loopgain at slow_cold printed -105 dB). The AC benches
-(stab, psrr, noise, loopgain) now take their operating point from a 60 us power-up transient
-(`optran`), and every transient bench starts with en low, where the plain operating point
-converges, and enables the regulator at 1 us. The 1 uA ibias source now runs out of compliance
-0.2 V below vin, so the pin cannot float far above vin while the bias block is off.
+Vout pulled negative by the current load (loopgain at slow_cold printed -105 dB). ngspice's
+transient operating point (`optran`) fixed some points and failed at others (most stab points at
+2 and 20 mA), since it starts every node at zero with the supplies already up. The AC benches
+(stab, psrr, noise, loopgain) now run through benches/settled.tcl: a 50 us transient that
+enables the regulator at 1 us, whose last values become .nodeset values for the analysis. Every
+transient bench starts with en low, where the plain operating point converges, and enables the
+regulator at 1 us. The 1 uA ibias source now runs out of compliance 0.2 V below vin, so the pin
+cannot float far above vin while the bias block is off. The settle transient was first run at
+reltol 1e-3 to save time; that looser tolerance made it collapse at start-up at fast_hot, and it
+now runs at the project's 1e-4.
 
 **Current loads at power-up.** A bench whose current load draws from the first instant pulls an
 output that is not yet regulated far below ground (-20 V in the stab bench at 2 mA), and the
