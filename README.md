@@ -58,7 +58,7 @@ range falls.
 
 ## Results
 
-From the CI run of 2026-12-24 on a clean clone (`bash .ci/run`, SIGNOFF OPEN, sign-off time 2300 s), every figure from the schematic; no block is drawn yet. The worst value is taken from spec/values.csv of that run; for vout_trim, vout_trim_mc, vout_untrimmed and pm_low, where some runs stopped with a time-step collapse (design notes) and the run wrote no row values, it is read from the run folders' logs. Each unmet row is in signoff/pending with its figure.
+From the CI run of 2026-12-24 on a clean clone (`bash .ci/run`, SIGNOFF OPEN, make test took 2441 s on 8 cores; an earlier run of the same circuits took 2300 s), every figure from the schematic; no block is drawn yet. The worst value is taken from spec/values.csv of that run; for vout_trim, vout_trim_mc, vout_untrimmed and pm_low, where some runs stopped with a time-step collapse (design notes) and the run wrote no row values, it is read from the run folders' logs. Each unmet row is in signoff/pending with its figure.
 
 | row | limit | worst value | where | netlist | status |
 |---|---|---|---|---|---|

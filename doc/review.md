@@ -17,7 +17,7 @@ designing.
 | R7 | startup_overshoot (own row, 60 mV) at 10 and 100 pF; startup rows | overshoot 0.24 mV worst; start-up 11.5 us worst full range, 30.5 us worst (slow_cold, no load) low range | CI | open: overshoot closed, startup_low unmet |
 | R8 | a recorded SOA run at vin 3.6 V, fast_hot | not run | none | pending (soa-run) |
 | R9 | trim bench: step_min_pct and step_max_pct over the 16 codes | 0.92 to 1.05 % a code (tt and slow_cold; fast_hot gave no value) | CI | closed |
-| R10 | CI's sign-off time in the README | 2300 s for make test on 8 cores | CI | closed (under 120 minutes; above the 30-minute aim) |
+| R10 | CI's sign-off time in the README | 2441 s for make test on 8 cores | CI | closed (under 120 minutes; above the 30-minute aim) |
 
 The trim bench became two short transients instead of DC points (design notes), because DC
 points do not converge in this circuit. R10's time budget is read against that bench.
