@@ -109,3 +109,100 @@ Second review
        and falls to 2 mA before range falls.
      - range_ready (own row): a 1 to 20 mA step with 1 us edges, starting 3 us after range
        rises, 100 pF, undershoot at most 150 mV at every corner.
+
+Third review: the first circuit and Revision 2
+----------------------------------------------
+
+The first circuit was run at tt on the schematic (trim, noise, stab at one point, step with parts
+removed, one mismatch seed), its benches were read line by line, and the revised current
+amplifier and OTA were worked by hand. Revision 2 of the plan carries each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - Class-A current amplifier with load-tracking bias: push and sink put 26, 51 and 449 uA
+       into pg at 0, 1 and 20 mA from separate x12 mirrors, and their Pelgrom difference (2.5,
+       4.0 and 17 uA sigma) exceeds what the OTA can absorb. Seed 13 at tt locks out at zero
+       load with pg at vin - 0.12 V and Vout at 0; five of 20 seeds do.
+     - High
+     - Class-AB current amplifier with a small constant quiescent and no tracking current into
+       pg; DC balance held by a slow servo (R18).
+     - Own row on the net DC current into pg over 20 seeds at 0, 1 and 20 mA; vout_trim_mc.
+   * - R12
+     - The loop broken at the output is not minimum-phase: 81 dB at -180 degrees at 1 Hz with
+       the phase rising, a right-half-plane pole near 200 Hz from the tracking loops around pg.
+       The stab bench reads only the first 0 dB crossing.
+     - High
+     - No bias that follows pg closes a local loop near one; the servo has a finite DC gain.
+     - stab prints phase_1hz_deg and judges every 0 dB crossing; own row on the phase at 1 Hz.
+   * - R13
+     - Noise 1.33 mVrms at vout, 99.9 % from the current amplifier, 98 % of it flicker of its
+       mirrors at a gain of 12.
+     - Medium
+     - Small constant quiescent; 40 uVrms budget for the fast path.
+     - noise at every corner, leading devices in the design notes.
+   * - R14
+     - The 1 uA low-range OTA tail slews pg too slowly: start-up 30.5 us, range switch up to
+       293 mV, 12-13 us to settle after a vin step.
+     - High
+     - Feed-forward class-AB output boost in the OTA, factor 6 or more in the low range, no
+       adaptive-tail loop.
+     - Own OTA row on the pg slew, low range, zero load; startup_low; range_switch.
+   * - R15
+     - 40 of 60 mismatch runs of the trim bench stop with a time-step collapse where a Schmitt
+       trigger of the control block switches (en_on rises in 0.4 ns).
+     - High
+     - Mended at its cause in the control block or the integration settings (design notes).
+     - Every run of vout_trim_mc gives a value.
+   * - R16
+     - The trim bench judged held levels 7.75 us after a vin step, before they settled.
+     - Medium
+     - Each held point judged settled, as a static figure.
+     - vout_trim at every corner.
+   * - R17
+     - Benches that fail open: the measurement library ignored ngspice's exit status once a
+       log existed; step, iq and rangesw never judged Vout; diff_blk held pg at 2.2 V at every
+       corner, 0.4 V above vin at slow_cold.
+     - High
+     - Fail on a non-zero exit; judge the settled Vout in every transient bench; pg biased per
+       corner from the real load level.
+     - Unit tests that fail on the old behaviour; own rows on the settled Vout; fast_path_sign
+       and fast_path_sink at the real bias.
+   * - R18
+     - Matching alone cannot hold the DC balance: each 1:12 mirror would have to match to
+       0.57 %, about 100 um2 a unit, with mirror poles at 0.4-0.8 MHz and a 290 ns sink slew.
+     - High
+     - A slow servo on the push quiescent nulls the OTA's output-branch current difference
+       through few-uA replicas (DC gain about 30, pole 0.1-1 kHz); mirrors sized for speed.
+     - The row of R11; undershoot rows; phase at 1 Hz.
+   * - R19
+     - The input node's bare pole is 10 MHz full and 1.6 MHz low at the budget, and the loop
+       crosses on the fast path's own roll-off, so a pole-ratio rule cannot hold.
+     - High
+     - Regulated common gate with a local gain of at most 4; a 125 degree phase budget at the
+       fast-loop crossover over input node, mirrors and pg.
+     - Pole table in the loop plan beside the stab figures; pm_full, pm_low.
+   * - R20
+     - At 0 mA, fast_hot, vin - pg is only 0.34-0.40 V, so a cascoded push falls into triode.
+     - Medium
+     - The servo nulls the loss; push and servo devices sized to need 0.25 V or less.
+     - Own row on the saturation margin of the current amplifier at 0 mA, fast_hot.
+   * - R21
+     - A linear class-AB stage of this quiescent reaches at most 41 uA within 40 ns, short of
+       the 50 uA that fast_path_sink asks.
+     - Medium
+     - A sink-only boost that conducts above about three times its quiescent.
+     - fast_path_sink.
+   * - R22
+     - CI time: 2441 s on 8 cores, about 5 CPU-hours, so a 2-core CI machine runs past its
+       120 minutes.
+     - High
+     - 150 CPU-minutes in all, with budgets for each bench.
+     - CI's wall and CPU time and each bench's share in the README.
