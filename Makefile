@@ -2,26 +2,47 @@
 
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
-CONFIGS := signoff/boblet.toml
+MAGIC ?= magic
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+PDK_ROOT ?= /opt/pdk
+CONFIGS := signoff/boblet_bias.toml signoff/boblet.toml
+LAYOUTS := boblet_bias
+UNITS := tests/measure.test tests/soa.test tests/rules.test
 
-.PHONY: all whole test unit signoff pending divider clean
+.PHONY: all whole test unit layout rules signoff pending divider soa crossings clean
 
 # the whole circuit at the typical corner, printing its figures
 all: whole
 
-whole:
+whole: layout
 	$(SIGNOFF) sim signoff/boblet.toml whole --corner tt
 
-# unit tests of the bench measurements, then the sign-off of every configuration
-test: unit signoff pending
-	@echo "make test: $$(cat build/unit.count) passed, 0 failed"
+# unit tests, the drawn blocks and their rule script, then the sign-off of every configuration
+test: unit layout rules signoff pending
+	@echo "make test: $$(cat build/unit.passed) passed, $$(cat build/unit.failed) failed"
 
+# every unit test must pass: a failed case fails the target
 unit:
 	@mkdir -p build
-	$(TCLSH) tests/measure.test | tee build/unit.log
-	@awk '/Total/ {print $$5}' build/unit.log > build/unit.count
+	@rm -f build/unit.log
+	@for file in $(UNITS); do $(TCLSH) $$file 2>&1 | tee -a build/unit.log; done
+	@awk '/Total/ {passed += $$5; failed += $$9; files++} END {print passed > "build/unit.passed"; print failed > "build/unit.failed"; if (files != $(words $(UNITS)) || failed) exit 1}' build/unit.log
 
-signoff:
+# the drawn core: each block from its Magic script, with EXTBlock added
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py ip/%.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	LAYOUT_DIR=build/layout $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || true
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: $* was not written"; exit 1; }
+	$(PYTHON) layout/extblock.py $@
+
+# LU.b and the wide-metal spacing on every drawn block
+rules: layout
+	@for cell in $(LAYOUTS); do $(PYTHON) layout/rules.py build/layout/$$cell.gds $$cell || exit 1; done
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -34,6 +55,20 @@ pending:
 # retype the divider netlist from its generator
 divider:
 	$(TCLSH) ip/gen_div.tcl
+
+# the recorded SOA run at the highest supply (doc/soa.md)
+soa:
+	$(SIGNOFF) sim signoff/boblet.toml soa --corner fast_hot --out build/soa
+	cp build/soa/spec/soa/fast_hot/soa.md doc/soa.md
+
+# each block's shortest bench at the crossings beyond the sign-off corners (doc/crossings.md)
+crossings: layout
+	$(TCLSH) benches/crossings/crossings.tcl bias_blk div_blk ctrl_blk diff_blk whole > build/crossings.md
+	cp build/crossings.md doc/crossings.md
+
+# the layout pictures in doc/
+plots: layout
+	@for cell in $(LAYOUTS); do $(PYTHON) layout/plot.py build/layout/$$cell.gds doc/$$cell.png; done
 
 clean:
 	rm -rf build spec

@@ -105,5 +105,24 @@ print ibd_full_ua ibd_low_ua ibd_full_err_pct ibd_low_err_pct
 print ivin_full_ua ivin_low_ua
 print itail_off_ua ibd_off_ua ivin_off_ua
 print iref_ua vsg_full_v vsg_low_v
+
+* worst copy error over both ranges and both drain levels
+let mirror_error_pct = abs(itail_full_err_pct)
+if abs(itail_low_err_pct) > mirror_error_pct
+  let mirror_error_pct = abs(itail_low_err_pct)
+end
+if abs(itail_full_vsd15_err_pct) > mirror_error_pct
+  let mirror_error_pct = abs(itail_full_vsd15_err_pct)
+end
+if abs(itail_low_vsd15_err_pct) > mirror_error_pct
+  let mirror_error_pct = abs(itail_low_vsd15_err_pct)
+end
+if abs(ibd_full_err_pct) > mirror_error_pct
+  let mirror_error_pct = abs(ibd_full_err_pct)
+end
+if abs(ibd_low_err_pct) > mirror_error_pct
+  let mirror_error_pct = abs(ibd_low_err_pct)
+end
+print mirror_error_pct
 .endc
 .end
