@@ -11,6 +11,7 @@ namespace eval layout {
     variable pitch 0.8
     variable terminals {}
     variable left -2.0
+    variable dummies 0
 }
 
 proc layout::snap {value} {
@@ -126,7 +127,7 @@ proc layout::device {name model params x y args} {
     switch -glob -- $model {
         sg13_hv_* {
             set fingers [dict get $params ng]
-            magic::gencell sg13g2::$model $name w [expr {[dict get $params w]/$fingers}] \
+            magic::gencell sg13g2::$model $name w [expr {double([dict get $params w])/$fingers}] \
                 l [dict get $params l] nf $fingers guard 0 topc 0 botc 1 {*}$args
         }
         rppd - rhigh {
@@ -211,7 +212,7 @@ proc layout::band {devices groups y} {
     set spans {}
     set count 0
     foreach group $groups {
-        set x [expr {$x + ($count ? 3.0 : 1.0)}]
+        set x [expr {$x + ($count ? 4.0 : 1.0)}]
         set first $x
         set top $y
         set kind ""
@@ -221,7 +222,7 @@ proc layout::band {devices groups y} {
             if {[lindex $entry 0] eq "dummy"} {
                 set body [lindex $nets 3]
                 set nets [list $body $body $body $body]
-                set name xdummy[incr layout::dummies]
+                set name xdummy[incr ::layout::dummies]
             }
             if {$kind ne "" && $model ne $kind} {
                 error "$name is not a $kind like the rest of its group"
