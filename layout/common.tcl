@@ -410,6 +410,78 @@ proc layout::route {ports} {
     }
 }
 
+# A resistor string as bars laid flat from x y upward, each 2 um right of and
+# 2.6 um over the one before, so that every bar end drops past the bars
+# below it. Neighbouring bars share a net at one side, where their ends are
+# joined; the string's outer ends are added to the terminals of channel.
+# Returns the y over the last bar.
+proc layout::resistors {devices names x y channel} {
+    variable terminals
+    foreach name $names {
+        lassign [dict get $devices $name] model nets params
+        device $name $model $params $x $y
+        rotate 90
+        set x [expr {$x + 2.0}]
+        set y [expr {$y + 2.6}]
+    }
+    writeall force
+    set index 0
+    set ends [dict create]
+    foreach name $names {
+        lassign [lindex [dict get $devices $name] 1] one two
+        if {$index % 2} {
+            lassign [list $two $one] one two
+        }
+        set labels [labels $name]
+        dict lappend ends $one [dict get $labels R2]
+        dict lappend ends $two [dict get $labels R1]
+        incr index
+    }
+    dict for {net points} $ends {
+        if {[llength $points] == 2} {
+            lassign [lsort -real -index 1 $points] lower upper
+            lassign $lower x1 y1
+            lassign $upper x2 y2
+            wire metal2 $x1 $y1 $x1 $y2 0.3
+            wire metal2 $x1 $y2 $x2 $y2 0.3
+        } else {
+            lappend terminals [list $net {*}[lindex $points 0] $channel]
+        }
+    }
+    return [expr {$y + 1.0}]
+}
+
+# MIM capacitors in a row from x y; each plate reaches Metal2 through a via
+# stack (the top plate through a TopMetal1 tab 3 um to the left, clear of the
+# bottom plate), added to the terminals of channel. Returns the y over the row.
+proc layout::capacitors {devices names x y channel} {
+    variable terminals
+    set top $y
+    foreach name $names {
+        lassign [dict get $devices $name] model nets params
+        set x [expr {$x + 4.0}]
+        lassign [device $name $model $params $x $y] x1 y1 x2 y2
+        set top [expr {max($top, $y2)}]
+        set x $x2
+    }
+    writeall force
+    foreach name $names {
+        lassign [lindex [dict get $devices $name] 1] plate bottom
+        set labels [labels $name]
+        lassign [dict get $labels C1] cx cy
+        select cell $name
+        lassign [box values] x1
+        set tab [expr {$x1 - 2.0}]
+        wire metal6 $tab $cy $cx $cy 1.2
+        stack $tab $cy 2 6 1.0
+        lappend terminals [list $plate $tab $cy $channel]
+        lassign [dict get $labels C2] bx by
+        stack $bx $by 2 5 0.6
+        lappend terminals [list $bottom $bx $by $channel]
+    }
+    return [expr {$top + 1.0}]
+}
+
 # Write the cell and its GDS
 proc layout::finish {} {
     variable cell
