@@ -138,6 +138,14 @@ proc layout::device {name model params x y args} {
         }
         default { error "no generator for $model" }
     }
+
+    # some generators draw about their origin: bring the lower-left corner to x y
+    select cell $name
+    lassign [box values] x1 y1
+    set dx [snap [expr {$x - $x1}]]
+    set dy [snap [expr {$y - $y1}]]
+    if {$dx != 0} { move [expr {$dx > 0 ? "e" : "w"}] [expr {abs($dx)}]um }
+    if {$dy != 0} { move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}]um }
     select cell $name
     return [box values]
 }
@@ -414,13 +422,16 @@ proc layout::route {ports} {
 # 2.6 um over the one before, so that every bar end drops past the bars
 # below it. Neighbouring bars share a net at one side, where their ends are
 # joined; the string's outer ends are added to the terminals of channel.
-# Returns the y over the last bar.
+# Returns {y x}, the y over the last bar and the x right of every bar.
 proc layout::resistors {devices names x y channel} {
     variable terminals
+    set right $x
     foreach name $names {
         lassign [dict get $devices $name] model nets params
         device $name $model $params $x $y
         rotate 90
+        select cell $name
+        set right [expr {max($right, [lindex [box values] 2])}]
         set x [expr {$x + 2.0}]
         set y [expr {$y + 2.6}]
     }
@@ -448,38 +459,63 @@ proc layout::resistors {devices names x y channel} {
             lappend terminals [list $net {*}[lindex $points 0] $channel]
         }
     }
-    return [expr {$y + 1.0}]
+    return [list [expr {$y + 1.0}] $right]
 }
 
-# MIM capacitors in a row from x y; each plate reaches Metal2 through a via
-# stack (the top plate through a TopMetal1 tab 3 um to the left, clear of the
-# bottom plate), added to the terminals of channel. Returns the y over the row.
+# MIM capacitors in columns of four from x y upward; each plate reaches
+# Metal2 through a via stack (the top plate through a TopMetal1 tab 2 um to
+# the left, clear of the bottom plate), added to the terminals of channel.
+# Each capacitor sits 1 um right of the one below, so that the drops from
+# above pass every stack below. The generator draws plates of at most 30 um
+# a side, so a larger capacitor is drawn as equal units, each with its stacks.
 proc layout::capacitors {devices names x y channel} {
     variable terminals
-    set top $y
+    set units {}
     foreach name $names {
         lassign [dict get $devices $name] model nets params
-        set x [expr {$x + 4.0}]
-        lassign [device $name $model $params $x $y] x1 y1 x2 y2
-        set top [expr {max($top, $y2)}]
-        set x $x2
+        set w [dict get $params w]
+        set l [dict get $params l]
+        set count [expr {int(ceil($w/30.0))*int(ceil($l/30.0))}]
+        set side [snap [expr {sqrt($w*$l/$count)}]]
+        for {set k 0} {$k < $count} {incr k} {
+            lappend units [list [expr {$count > 1 ? "${name}_$k" : $name}] $model $nets $side]
+        }
+    }
+    set column 0
+    set index 0
+    set cy $y
+    set widest 0.0
+    set placed {}
+    foreach unit $units {
+        lassign $unit name model nets side
+        if {$index == 4} {
+            set x [expr {$x + $widest + 8.0}]
+            set cy $y
+            set index 0
+            set widest 0.0
+        }
+        lassign [device $name $model [dict create w $side l $side] [expr {$x + 4.0 + $index}] $cy] x1 y1 x2 y2
+        set widest [expr {max($widest, $x2 - $x + 4.0)}]
+        set cy [expr {$y2 + 4.0}]
+        lappend placed [list $name $nets]
+        incr index
     }
     writeall force
-    foreach name $names {
-        lassign [lindex [dict get $devices $name] 1] plate bottom
+    foreach item $placed {
+        lassign $item name nets
+        lassign $nets plate bottom
         set labels [labels $name]
         lassign [dict get $labels C1] cx cy
         select cell $name
         lassign [box values] x1
         set tab [expr {$x1 - 2.0}]
-        wire metal6 $tab $cy $cx $cy 1.2
+        wire metal6 $tab $cy $cx $cy 1.8
         stack $tab $cy 2 6 1.0
         lappend terminals [list $plate $tab $cy $channel]
         lassign [dict get $labels C2] bx by
         stack $bx $by 2 5 0.6
         lappend terminals [list $bottom $bx $by $channel]
     }
-    return [expr {$top + 1.0}]
 }
 
 # Write the cell and its GDS
