@@ -28,14 +28,35 @@ foreach corner $corners {
         set handle [open $out/spec/table.md]
         set table [string trim [read $handle]]
         close $handle
+        if {[llength [split $table "\n"]] < 3} {
+            set table ""
+        }
     }
-    lappend sections [list $corner $status [string trim $printed] $table]
+
+    # every figure each run printed, from its log
+    set figures {}
+    foreach bench $benches {
+        foreach log [lsort [glob -nocomplain $out/spec/$bench/*/run.log]] {
+            set handle [open $log]
+            set lines {}
+            foreach line [split [read $handle] "\n"] {
+                if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+                    lappend lines "$name = $value"
+                }
+            }
+            close $handle
+            lappend figures "$bench ([file tail [file dirname $log]]): [join $lines {, }]"
+        }
+    }
+    set summary [lsearch -all -inline -regexp [split [string trim $printed] "\n"] {^(Not a sign-off|.*(error|failed|exited))}]
+    lappend sections [list $corner $status [join $summary "\n"] [join $figures "\n\n"] $table]
 }
 
 puts "# BOBLET crossing runs
 
-These runs take each block's bench once, on the schematic, at the crossings of process,
-supply, temperature and passives that lie beyond the three sign-off corners. They are made by
+These runs take each block's bench once at the crossings of process, supply, temperature and
+passives that lie beyond the three sign-off corners, with the drawn blocks from their extracted
+layout and the rest from the schematic (each corner's first line says which). They are made by
 `make crossings` and are not part of CI.
 
 | corner | devices | vin | temperature | passives |
@@ -47,8 +68,8 @@ supply, temperature and passives that lie beyond the three sign-off corners. The
 
 Benches: [join $benches {, }]. $failed of [llength $corners] corners had a failed run."
 foreach section $sections {
-    lassign $section corner status printed table
-    puts "\n## $corner ($status)\n\n```\n$printed\n```"
+    lassign $section corner status summary figures table
+    puts "\n## $corner ($status)\n\n$summary\n\n$figures"
     if {$table ne ""} {
         puts "\nRows of these benches at this corner:\n\n$table"
     }
