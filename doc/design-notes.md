@@ -169,3 +169,36 @@ noise does not depend on it.
 
 **Split log lines.** ngspice writes its notes to stderr, which split printed values in a merged
 log. The command benches now keep stdout and stderr apart and check both for errors.
+
+## Layout
+
+**Guard rings that abut.** The first layout of boblet_bias gave every device the generator's
+guard ring and abutted the rings. Each ring's contacts are cut in its own cell, so two rings on
+one edge left overlapping contact squares that the kit's deck read as contact bars (CntB.a1,
+CntB.b) and too close to each other. The hv guard ring also sat within 0.4 um of the gate's pSD
+(pSD.i, pSD.j). The devices now have no rings; each NMOS group has one substrate tap strip under
+it and each PMOS group one well with its tap strip over it.
+
+**Drops beside gate contacts.** With drains, sources and gates all dropping to one channel, a
+Metal2 drop from a 0.5 um device's drain passed 0.20 um from the gate contact's Metal2 pad
+(M2.b, 0.21 um). Gates now drop to a channel under the row and drains and sources rise to one
+over it.
+
+**rppd without EXTBlock.** Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh
+without its nSD, so the extraction found no resistor. layout/extblock.py draws both into every
+resistor cell of the GDS that Magic writes. Drawn over the poly alone, the EXTBlock covered only
+the two contact heads (the body is on the resistor layer), and the extraction found eight
+resistors of 0.43 um; it now covers poly and body together.
+
+**A layout read back.** Magic's `load` reads a layout of the same name left by an earlier run,
+so a script run twice drew every device twice, and a planted fault in a copy of the project was
+drawn over the old, unfaulted layout. Each script now deletes its cell's file before it starts.
+
+**Resistor strings joined through a shared end.** The diff's two servo strings both end at vss,
+and the first chaining took vss for an inner net of one eight-bar string; its jumper then tied
+both strings' ends together and left them off the vss track. An inner net is now one that joins
+exactly two resistors and nothing else.
+
+**MIM plates above 30 um.** The generator clips cap_cmim to 30 um a side, so the 39 um Cf was
+drawn with 59 % of its area. Its own arrays left the units after the first unconnected. A larger
+capacitor is now drawn as equal square units, each with its own drops.
