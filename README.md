@@ -8,8 +8,10 @@ set the output over about 8 % either way in 1 % steps.
 The loop follows Milliken's capless compensation. The dominant pole sits at the error amplifier's
 output, which is the pass gate. A differentiator capacitor on the output drives a common-gate
 current amplifier that sinks current from the pass gate, so a fast loop answers a load edge
-beside the slow one. The common-gate bias, the OTA tail and the push that balances the sink all
-follow the load through sense devices on the pass gate.
+beside the slow one. The common-gate bias and the push that balances the sink follow the load
+through sense devices on the pass gate. The OTA's tail is fixed, and a feed-forward output boost
+adds up to about 20 uA into the pass gate, either way, when the input error leaves a 60 mV dead
+zone.
 
 Every block is a hand-written SPICE subcircuit of sg13_hv devices, rppd resistors and cap_cmim
 capacitors, with estimated wire loads (cparasitic) on the long nets. The divider netlist is typed
@@ -34,7 +36,7 @@ out by a short script (ip/gen_div.tcl) beside it.
 |---|---|---|
 | boblet_ldo | ip/boblet_ldo.spice | top level: wires the six blocks, nothing else |
 | boblet_bias | ip/boblet_bias.spice | cascoded NMOS tree from the 1 uA reference: vbp for the OTA tail, ibd for the differentiator; branches scaled by the range |
-| boblet_ota | ip/boblet_ota.spice | PMOS-input symmetric OTA, B = 1, with a load-tracking tail (1/250 of the array full, 1/100 of segment 0 low) |
+| boblet_ota | ip/boblet_ota.spice | PMOS-input symmetric OTA, B = 1, fixed 4 / 1 uA tail; a boost pair on the same tail drives dead-zone current comparators and mirrors that sink or source about 20 uA (low range) into pg on an input error above about 60 mV |
 | boblet_diff | ip/boblet_diff.spice | Cf (0.92 pF, plus 0.17 pF joined in the low range) into a common-gate stage; wide-swing cascoded PMOS and NMOS mirrors sink 12 x the Cf current from pg; a replica push source; load-tracking bias through a 1 us filter |
 | boblet_pass | ip/boblet_pass.spice | ten 300 um x 0.5 um PMOS segments, nine behind PMOS source switches; 7 pF Miller cmim from pg to the drains; pg pull-up |
 | boblet_div | ip/boblet_div.spice | 2046-unit rppd string, 16 taps, NMOS mux tree (offset binary), compensating capacitors at fb, 30 uA bleed leg |

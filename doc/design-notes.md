@@ -44,10 +44,10 @@ down before the push caught up, which raised the load current and the bias furth
 filter (2 x 240 squares of rppd and 1.9 pF of cmim) now sits between the sense device and both
 tracking sinks.
 
-**Operating point stuck at 20 mA.** With the OTA tail fixed at 4 uA, the OTA output branches
-could not supply the DC error left by the 20 mA tracking currents, and the full load latched the
-output low. The OTA now has a load-tracking tail (1/250 of the enabled pass width), so its gm and
-output current rise with load.
+**Operating point stuck at 20 mA.** With the OTA tail fixed at 4 uA, the OTA output branches could
+not supply the DC error left by the 20 mA tracking currents, and the full load latched the output
+low. The OTA then got a load-tracking tail (1/250 of the enabled pass width), so its gm and output
+current rose with load. That tail has since been removed (Load-tracking tail removed, below).
 
 **Output collapse at low vin and 20 mA.** The trim bench's held walk showed Vout falling to
 0.67 V at 2.4 V and 20 mA at tt, and to about zero at 1.8 V. Two causes stacked up. The OTA's
@@ -85,8 +85,8 @@ path's roll-off, and the low-range margin at 2 mA, 10 pF dropped to 53 degrees.
 
 **OTA tracking tail too large in the full range.** At 1/100 of the array the tracking tail put the
 OTA loads' drains above the pair's common source at 20 mA, and Vout rose to 1.47 V. The tracking
-tail is 1/100 of segment 0 in the low range, for the low-range undershoot, and 1/250 of the array
-in the full range.
+tail was then cut to 1/100 of segment 0 in the low range, for the low-range undershoot, and 1/250
+of the array in the full range. It has since been removed.
 
 **Push source too slow or too fast.** The push source follows the tracking bias through its
 replica, the sink through the fast common-gate path. With 13 x 128 um2 of gate on dq the push
@@ -95,8 +95,68 @@ lagged on load release, drove pg up, and Vout fell 0.59 V after the release edge
 The push devices are 22u/2.8u (W/L 8, half the gate area).
 
 **Offset from a smaller low-range tail.** Halving the OTA tail in the low range helped the phase
-margin, but the remaining push and sink mismatch then put Vout 2 % high at 10 uA. The OTA has a
-third tail unit instead (6 uA full, 1.5 uA low at no load).
+margin, but the remaining push and sink mismatch then put Vout 2 % high at 10 uA. The tail has two
+bias units (4 uA full, 1 uA low), as before. A third unit would shrink that error, but it costs the
+1 uA left in the low-range ground-current budget, so the error is left to the current amplifier's
+DC servo.
+
+**Load-tracking tail removed.** The OTA's tracking tail (gate on pg) closed a local loop around pg:
+a lower pg raised the tail, and the tail raised whatever net current the OTA was giving pg. Its
+gain is gm of the sense device times the resistance at pg times the share of the tail that reaches
+the output. A hand estimate at 20 mA with the present current amplifier gives 0.37 mS times about
+45 kohm (the 449 uA push at an Early voltage of about 20 V) times 1.4 % (1.15 uA of net OTA current
+against 84 uA of tail), about 0.23 before any mismatch of the output mirrors, and a few percent of
+that mismatch takes it past 0.3. The tail is now two fixed bias units and nothing that follows pg
+reaches it. The price is paid at load while the present current amplifier is in place. The OTA must
+supply the amplifier's net DC current into pg (1.15 uA at 20 mA, 0.16 uA at 2 mA in the low range,
+printed by the previous OTA in by-hand runs of the start-up deck at tt) from 2.7 uA or 0.7 uA of
+output range instead of 84 or 21 uA, so Vout settles 6.8 % high at 20 mA and 2.8 % high at 2 mA
+(startup bench), the whole bench reads 6.37 %, loop_gain_dc reads 27.2 dB at slow_cold (Vout 1.154
+V), and undershoot_full, undershoot_low and overshoot_low read 170.5, 187.4 and 161.3 mV (each
+`signoff sim` at tt unless named, schematic). These stay open until the rebuilt current amplifier's
+servo nulls the OTA's output current.
+
+**Output boost that rang at zero load.** The first boost had a dead zone of 15 mV at the inputs and
+one x75 mirror into pg. In the whole circuit at tt, low range and no load, it set up a relaxation
+cycle, Vout swinging from 1.14 to 1.29 V with 100 pF (period about 25 us). With the faster mirrors
+of the next entry the 100 pF case settled, but 10 pF still cycled by about 200 mV (period 1.5 us).
+Inside the dead zone the OTA gives under 0.15 uA, so pg stayed wherever a boost event left it, and
+the source boost drove pg all the way to vin; Vout then drifted across the dead zone on the bleed
+current before pg came back, and the other boost fired. The dead zone is now nUT ln 6, about 60 mV
+at the inputs (the clamps copy the far side's load at 3x), so an event's rebound no longer reaches
+the other threshold. With the wider dead zone the start-up at tt settles in 15.8 us (100 pF) and
+18.1 us (10 pF) without a cycle.
+
+**Boost slow to let go.** With one x50 mirror, about 100 um2 of gate sat on the boost device's
+drain against its 0.33 uA, so the boost decayed hyperbolically once the error reversed: 164 ns to a
+tenth in the sink direction, while pg kept slewing at 2 V/us. The sink boost is now three small
+mirrors (5 x 2 x 5) and lets go in 66 ns, the source boost (5 x 10) in 64 ns (block deck run by
+hand at tt, input back to balance in 10 ns).
+
+**Boost strength spread over corners.** A 1 um diode against 5 um fingers, at L = 0.5 um, gave a
+mirror gain of 64 at tt and 32 at slow_cold (40 drawn), from narrow-width and drain-induced
+effects. The fall slew at slow_cold was then half that at tt (0.91 against 1.78 V/us), and a boost
+strong enough for slow_cold was strong enough at tt to set up the cycle above. Every boost mirror
+is now of equal 2 um fingers, NMOS at L = 1 um. ota_blk reads 2.27 and 1.96 V/us (fall, rise) at
+tt, 1.46 and 1.42 at slow_cold and 2.43 and 2.10 at fast_hot.
+
+**OTA output source out of saturation at vin - 0.15 V.** At 16u/2u the PMOS output source had Vsd -
+Vdsat = -1.7 mV at vin - 0.15 V on the full-range current at fast_hot. The source and its diode are
+32u/2u, +12 mV at that point.
+
+**Start-up overshoot at 10 pF in the low range (open).** startup_overshoot reads 224.8 mV at tt, 10
+pF, range 0 (5.9 mV at 100 pF). About 0.8 us after en rises, the current amplifier's sink mirror
+wakes with a pulse of about 120 uA x 12 for some 10 ns. With the 1 uA OTA, pg was still near vin
+then; the pulse took it to the pass threshold and Vout rose to 0.6 V, under its final value. With
+the boost, pg is already near the threshold, the pulse takes it well past it, and Vout rises to
+1.43 V. The fix belongs to the current amplifier's start-up.
+
+**Range switch not limited by the OTA (open).** range_switch reads 277 mV (100 pF) and 295 mV (10
+pF) at tt with the boost, against 217 mV (100 pF) with the previous OTA in a by-hand rerun of the
+same deck. The worst moments are the fen edges, which kick Vout by about 120 mV at once (Cf
+section, bleed leg, bias step), and the nine segments joining while pg still sits at its low-range
+level. The errors at fb stay near the 60 mV threshold, so the boost adds little, and without the
+tracking tail the OTA has 1 uA instead of 10 uA at 1 mA to recover with.
 
 ## Benches
 
@@ -169,3 +229,11 @@ noise does not depend on it.
 
 **Split log lines.** ngspice writes its notes to stderr, which split printed values in a merged
 log. The command benches now keep stdout and stderr apart and check both for errors.
+
+**OTA margin with the output boost.** The loopgain bench judges every device of boblet_ota. With
+the boost in place it read -136 mV at slow_cold, 20 mA (a threshold clamp, in triode by design) and
+-68 mV at fast_hot with no load (an idle PMOS mirror diode floating up on leakage). The boost is
+idle at every DC point, so the bench now leaves out every device with its drain or gate on a boost
+net (fall, fallturn, fallgate, rise, risegate), as it already left out the source switches. The
+signal path then reads 140 mV at slow_cold, 20 mA (tail) and 220 mV at fast_hot, no load (output
+source), each `signoff sim`, schematic.
