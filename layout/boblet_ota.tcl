@@ -1,15 +1,16 @@
 # boblet_ota layout
 
 # The input pair's four halves form a two-dimensional common centroid over
-# two bands (A B over B A), each row closed by a dummy at both ends. The
-# other PMOS share those bands in a group of their own, and every NMOS sits
-# in the band below.
+# two bands (A B over B A), with the boost pair's two devices, of the same
+# size, beside them, each row closed by a dummy at both ends. The other PMOS
+# share those bands in a group of their own, and every NMOS sits in the band
+# below.
 source [file join [file dirname [info script]] common.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 layout::start boblet_ota
 set devices [layout::devices $root/ip/boblet_ota.spice boblet_ota]
 
-set pair {xma1 xma2 xmb1 xmb2}
+set pair {xma1 xma2 xmb1 xmb2 xmxa xmxb}
 set nmos {}
 set pmos {}
 dict for {name device} $devices {
@@ -23,8 +24,8 @@ dict for {name device} $devices {
 
 # the other PMOS split between the pair's two bands
 set half [expr {([llength $pmos] + 1)/2}]
-set lower [list [list dummy xma1] xma1 xmb1 [list dummy xmb1]]
-set upper [list [list dummy xmb2] xmb2 xma2 [list dummy xma2]]
+set lower [list [list dummy xma1] xma1 xmb1 xmxa [list dummy xmxa]]
+set upper [list [list dummy xmb2] xmb2 xma2 xmxb [list dummy xmxb]]
 layout::bands $devices [list \
     [list $nmos] \
     [list $lower [lrange $pmos 0 $half-1]] \
