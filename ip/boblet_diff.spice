@@ -1,117 +1,100 @@
 * boblet_diff: differentiator and current amplifier
-.subckt boblet_diff vin vss vout pg ibd fen swg
+.subckt boblet_diff vin vss vout pg ibd fen srv pu
 
-* gate bias stack on ibd: y is the DC level of the CG source
-XMg1 ibd ibd y vss sg13_hv_nmos w=40u l=0.5u ng=4
-XMg2 y y vss vss sg13_hv_nmos w=4u l=2u ng=1
+* bias from ibd: 2.0 uA full, 0.5 uA low
+XMbi ibd ibd vss vss sg13_hv_nmos w=6u l=2u ng=6
+XMnp pb ibd vss vss sg13_hv_nmos w=1u l=2u ng=1
+XMpb pb pb vin vin sg13_hv_pmos w=1u l=1u ng=1
+XMtop gn pb vin vin sg13_hv_pmos w=6u l=1u ng=6
 
-* load sense: 1/250 of segment 0 in the low range (2 mA gives 8 uA of tracking bias),
-* 6u/3000u = 1/500 of the array in the full range; the full-range part follows
-* the pass source switches on swg
-XMse0 nt pg vin vin sg13_hv_pmos w=1.2u l=0.5u ng=1
-XMse1 nt pg ss vin sg13_hv_pmos w=4.8u l=0.5u ng=1
-XMss ss swg vin vin sg13_hv_pmos w=2u l=0.4u ng=1
-XMnt nt nt vss vss sg13_hv_nmos w=20u l=1u ng=2
+* differentiator capacitor, a section joined in the full range
+* The low range runs a quarter of the current, so it takes two thirds of Cf
+* to keep its fast loop inside the phase budget. The parked plate is held
+* within 0.1 V of x by a filtered copy of the ibd diode voltage, so joining
+* it moves x little and its current never reaches the bias line.
+XCf0 vout x cap_cmim w=31.6u l=31.6u
+XCf1 vout xf cap_cmim w=22.8u l=22.8u
+XMj xf fen x vss sg13_hv_nmos w=20u l=0.6u ng=4
+XMh xf fenb xp vss sg13_hv_nmos w=1u l=0.6u ng=1
+XRp ibd xp vss rhigh w=0.5u l=100u b=0
+XCp xp vss cap_cmim w=26u l=26u
+XMfp fenb fen vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+XMfn fenb fen vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+XCwx x vss cparasitic c=60f
 
-* tracking filter, 1 us: the sink follows the load through the fast CG path
-* but the push through its slow replica, so an unfiltered bias step would
-* open a local positive loop through pg
-XRt1 nt rt1 vss rppd w=0.5u l=240u b=0
-XRt2 rt1 ntf vss rppd w=0.5u l=240u b=0
-XCt ntf vss cap_cmim w=36u l=36u
+* regulated class-AB common gate
+* x sits one amplifier Vgs above ground. The amplifier MA1/MA2 splits the
+* 2 uA of XMtop 5:1, so the diodes MBN and MBP carry 1/3 uA each and the
+* 4x copies MN and MP carry the 1.3 uA quiescent. MP and MBP sit in a well
+* of their own on x, since a body on vin would cut them off.
+XMa1 gn x vss vss sg13_hv_nmos w=5u l=3u ng=5
+XMa2 gp x vss vss sg13_hv_nmos w=1u l=3u ng=1
+XMbn gn gn x vss sg13_hv_nmos w=2.8u l=0.7u ng=1
+XMn dn gn x vss sg13_hv_nmos w=11.2u l=0.7u ng=4
+XMbp gp gp x x sg13_hv_pmos w=8u l=0.4u ng=2
+XMp dp gp x x sg13_hv_pmos w=32u l=0.4u ng=8
 
-* CG source bias: fixed copy of ibd plus the tracking copy
-XMx0 x y vss vss sg13_hv_nmos w=4u l=2u ng=1
-XMx1 x ntf vss vss sg13_hv_nmos w=20u l=1u ng=2
+* sink path: 1:1 PMOS mirror, 1:6 NMOS mirror into pg
+XMpd dn dn vin vin sg13_hv_pmos w=12.8u l=0.8u ng=4
+XMpc nd2 dn vin vin sg13_hv_pmos w=12.8u l=0.8u ng=4
+XMnd2 nd2 nd2 vss vss sg13_hv_nmos w=1u l=1.5u ng=1
+XMsk pg nd2 vss vss sg13_hv_nmos w=6u l=1.5u ng=6
 
-* common-gate input, sized as the stack's top so x sits at y
-XMcg dg ibd x vss sg13_hv_nmos w=40u l=0.5u ng=4
+* push path: 3/4 NMOS mirror plus the servo, 1:6 PMOS mirror into pg
+XMnd dp dp vss vss sg13_hv_nmos w=24u l=1u ng=8
+XMnc pd2 dp vss vss sg13_hv_nmos w=18u l=1u ng=6
+XMpd2 pd2 pd2 vin vin sg13_hv_pmos w=2u l=1u ng=1
+XMpu pg pd2 vin vin sg13_hv_pmos w=12u l=1u ng=6
 
-* Cf: a section always on x, a second joined at x in the low range only
-* Ai x Cf is the fast path's charge into pg per volt at vout: 13 pF low, 11 pF full,
-* enough to move pg 0.2 V within a 130-mV dip; with the pass block's Cm (7 pF) the
-* loop gain's high-frequency plateau Ai Cf / Cm stays under 6 dB
-XCf0 vout x cap_cmim w=24.8u l=24.8u ; 0.92 pF, both ranges
-XCf1 vout xf cap_cmim w=10.6u l=10.6u ; 0.17 pF, low range
-XMj xf fenb x vss sg13_hv_nmos w=4u l=0.6u ng=1 ; joins in the low range
-XMh xf fen y vss sg13_hv_nmos w=1u l=0.6u ng=1 ; parked at the CG source level in the full range
+* servo on the push quiescent
+* The OTA's replicas meet on srv, whose 10 pF and their output resistance
+* make the integrator. XMsv adds its 1/3 uA to the push diode; the 1.1 Mohm
+* of rhigh under it sets its transconductance near 0.6 uS, for a DC gain
+* of about 30.
+XMsv pd2 sv ssv vss sg13_hv_nmos w=2u l=1u ng=1
+XRs1 ssv rs1 vss rhigh w=0.5u l=92.5u b=0
+XRs2 rs1 rs2 vss rhigh w=0.5u l=92.5u b=0
+XRs3 rs2 rs3 vss rhigh w=0.5u l=92.5u b=0
+XRs4 rs3 vss vss rhigh w=0.5u l=92.5u b=0
+XCs1 sv vss cap_cmim w=58u l=58u
+XCs2 sv vss cap_cmim w=58u l=58u
 
-* fen inverter
-XMip fenb fen vin vin sg13_hv_pmos w=1u l=0.5u ng=1
-XMin fenb fen vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+* servo reset
+* While pu is low and for about 10 us after it rises, the replicas are cut
+* off sv and sv is held at the level of a 12x copy of XMsv and its resistor,
+* fed 4 uA only then, so 10 pF charges within a microsecond.
+XMsa srv rel sv vss sg13_hv_nmos w=1u l=0.6u ng=1
+XMsb srv relb sv vin sg13_hv_pmos w=1u l=0.5u ng=1
+XMra sv relb vpre vss sg13_hv_nmos w=2u l=0.6u ng=1
+XMrb sv rel vpre vin sg13_hv_pmos w=2u l=0.5u ng=1
+XMpre1 pre1 pb vin vin sg13_hv_pmos w=12u l=1u ng=12
+XMpre2 vpre rel pre1 vin sg13_hv_pmos w=2u l=0.5u ng=1
+XMpre vpre vpre spre vss sg13_hv_nmos w=24u l=1u ng=12
+XRp1 spre vss vss rhigh w=5.56u l=370u b=0
 
-* current gain: PMOS mirror x1, NMOS mirror x12 sinking from pg
-* (x12, not x8: more charge per volt at vout for the low-range step, 2 uA more ground current)
-* Both mirrors are wide-swing cascodes, so each bottom device sees the same
-* small Vds as its reference: the DC sink follows the push at any vin, and it
-* works down to pg of about 0.5 V (20 mA at vin 1.8 V). PMOS at W/L 8 like the
-* push replica, so both CG drains sit at the same level; L 1u keeps dg light.
-XMd dd dg vin vin sg13_hv_pmos w=8u l=1u ng=2
-XMdc dg vcp dd vin sg13_hv_pmos w=8u l=1u ng=2
-XMm mm dg vin vin sg13_hv_pmos w=8u l=1u ng=2
-XMmc ndc vcp mm vin sg13_hv_pmos w=8u l=1u ng=2
-XMndc ndc vbc nd vss sg13_hv_nmos w=14u l=2u ng=1
-XMnd nd ndc vss vss sg13_hv_nmos w=4u l=0.6u ng=1
-XMk1 kc ndc vss vss sg13_hv_nmos w=4u l=0.6u ng=1
-XMk2 kc ndc vss vss sg13_hv_nmos w=4u l=0.6u ng=1
-XMk3 kc ndc vss vss sg13_hv_nmos w=4u l=0.6u ng=1
-XMk4 kc ndc vss vss sg13_hv_nmos w=4u l=0.6u ng=1
-XMk5 kc ndc vss vss sg13_hv_nmos w=4u l=0.6u ng=1
-XMk6 kc ndc vss vss sg13_hv_nmos w=4u l=0.6u ng=1
-XMk7 kc ndc vss vss sg13_hv_nmos w=4u l=0.6u ng=1
-XMk8 kc ndc vss vss sg13_hv_nmos w=4u l=0.6u ng=1
-XMk9 kc ndc vss vss sg13_hv_nmos w=4u l=0.6u ng=1
-XMk10 kc ndc vss vss sg13_hv_nmos w=4u l=0.6u ng=1
-XMk11 kc ndc vss vss sg13_hv_nmos w=4u l=0.6u ng=1
-XMk12 kc ndc vss vss sg13_hv_nmos w=4u l=0.6u ng=1
-XMkc1 pg vbc kc vss sg13_hv_nmos w=14u l=2u ng=1
-XMkc2 pg vbc kc vss sg13_hv_nmos w=14u l=2u ng=1
-XMkc3 pg vbc kc vss sg13_hv_nmos w=14u l=2u ng=1
-XMkc4 pg vbc kc vss sg13_hv_nmos w=14u l=2u ng=1
-XMkc5 pg vbc kc vss sg13_hv_nmos w=14u l=2u ng=1
-XMkc6 pg vbc kc vss sg13_hv_nmos w=14u l=2u ng=1
-XMkc7 pg vbc kc vss sg13_hv_nmos w=14u l=2u ng=1
-XMkc8 pg vbc kc vss sg13_hv_nmos w=14u l=2u ng=1
-XMkc9 pg vbc kc vss sg13_hv_nmos w=14u l=2u ng=1
-XMkc10 pg vbc kc vss sg13_hv_nmos w=14u l=2u ng=1
-XMkc11 pg vbc kc vss sg13_hv_nmos w=14u l=2u ng=1
-XMkc12 pg vbc kc vss sg13_hv_nmos w=14u l=2u ng=1
+* reset timer: pu delayed by rhigh and cmim, charged only while pu is high
+* The first inverter is long, to cap its current while dl passes mid-rail.
+XMip pub pu vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+XMin pub pu vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+XMdc dcs pub vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+XRd1 dcs rd1 vss rhigh w=0.5u l=200u b=0
+XRd2 rd1 rd2 vss rhigh w=0.5u l=200u b=0
+XRd3 rd2 rd3 vss rhigh w=0.5u l=200u b=0
+XRd4 rd3 rd4 vss rhigh w=0.5u l=200u b=0
+XRd5 rd4 dl vss rhigh w=0.5u l=200u b=0
+XCd dl vss cap_cmim w=58u l=58u
+XMdd dl pub vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+XMi2p relb dl vin vin sg13_hv_pmos w=0.5u l=4u ng=1
+XMi2n relb dl vss vss sg13_hv_nmos w=0.5u l=8u ng=1
+XMi3p rel relb vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+XMi3n rel relb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
-* cascode gate bias: diodes of a small W/L, fed by half the fixed bias plus
-* half a copy of the common-gate current, so the cascodes follow the load and
-* the loop of mirror and bias starts from the fixed part
-* NMOS cascodes long (14u/2u) for gain: the sink reference's drain sits at ndc,
-* the outputs' at pg, and with short cascodes the 1.2 V between them put the
-* sink 1 % above the push at 20 mA
-XMpb vcp vcp vin vin sg13_hv_pmos w=1u l=1u ng=1
-XMpf vcp y vss vss sg13_hv_nmos w=2u l=2u ng=1
-XMpt vcp ndc vss vss sg13_hv_nmos w=2u l=0.6u ng=1
-XMbc vbc vcp vin vin sg13_hv_pmos w=1u l=1u ng=1
-XMb vbc vbc vss vss sg13_hv_nmos w=0.5u l=1.2u ng=1
-
-* push source: a replica CG at the same bias, x12 into pg
-* 19u/2.4u: W/L 8, so the diode's Vsg at 20 mA sits near the copies' Vsd; the
-* gate area on dq sets how fast the push follows the tracking bias: a slow
-* push (32u/4u x4) drove pg up on load release and Vout fell 0.6 V, a fast one
-* (16u/2u) gave 165 mV overshoot
-XMq0 xq y vss vss sg13_hv_nmos w=4u l=2u ng=1
-XMq1 xq ntf vss vss sg13_hv_nmos w=20u l=1u ng=2
-XMcq dq ibd xq vss sg13_hv_nmos w=40u l=0.5u ng=4
-XMq dq dq vin vin sg13_hv_pmos w=19u l=2.4u ng=2
-XMu1 pg dq vin vin sg13_hv_pmos w=19u l=2.4u ng=2
-XMu2 pg dq vin vin sg13_hv_pmos w=19u l=2.4u ng=2
-XMu3 pg dq vin vin sg13_hv_pmos w=19u l=2.4u ng=2
-XMu4 pg dq vin vin sg13_hv_pmos w=19u l=2.4u ng=2
-XMu5 pg dq vin vin sg13_hv_pmos w=19u l=2.4u ng=2
-XMu6 pg dq vin vin sg13_hv_pmos w=19u l=2.4u ng=2
-XMu7 pg dq vin vin sg13_hv_pmos w=19u l=2.4u ng=2
-XMu8 pg dq vin vin sg13_hv_pmos w=19u l=2.4u ng=2
-XMu9 pg dq vin vin sg13_hv_pmos w=19u l=2.4u ng=2
-XMu10 pg dq vin vin sg13_hv_pmos w=19u l=2.4u ng=2
-XMu11 pg dq vin vin sg13_hv_pmos w=19u l=2.4u ng=2
-XMu12 pg dq vin vin sg13_hv_pmos w=19u l=2.4u ng=2
-
-* wire load of the drawn core
-XCwx x vss cparasitic c=30f
-XCwd dg vss cparasitic c=10f
+* sink-only boost
+* A quarter of the sink path's input current meets three quarters of the push
+* path's. At rest they differ by 3x, so nb sits near ground; on a large fall
+* the first rises as the second falls, and 24x the excess is sunk from pg.
+XMbc nb dn vin vin sg13_hv_pmos w=6.4u l=0.8u ng=2
+XMbt nb dp vss vss sg13_hv_nmos w=18u l=1u ng=6
+XMbd nb nb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMbo pg nb vss vss sg13_hv_nmos w=24u l=0.5u ng=24
 .ends boblet_diff

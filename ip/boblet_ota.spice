@@ -1,5 +1,5 @@
 * boblet_ota: error amplifier
-.subckt boblet_ota vin vss inp inn out vbp swg
+.subckt boblet_ota vin vss inp inn out vbp swg srv
 
 * tail, two bias units: 4 uA full, 1 uA low at no load
 * a third unit would lower the offset, but costs the 1 uA left of the low-range
@@ -38,4 +38,10 @@ XMo3 out dc vin vin sg13_hv_pmos w=16u l=2u ng=2
 * wire load of the drawn core
 XCw1 tail vss cparasitic c=20f
 XCw2 out vss cparasitic c=30f
+
+* servo replicas of the output sink and source
+* Each is one finger of the device it copies, half its current. The current
+* amplifier's servo nulls their difference on srv, and so the output's.
+XMr1 srv da vss vss sg13_hv_nmos w=4u l=4u ng=1
+XMr3 srv dc vin vin sg13_hv_pmos w=8u l=2u ng=1
 .ends boblet_ota
