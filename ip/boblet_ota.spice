@@ -1,5 +1,5 @@
 * boblet_ota: error amplifier
-.subckt boblet_ota vin vss inp inn out vbp swg
+.subckt boblet_ota vin vss inp inn out vbp srv
 
 * tail, two bias units: 4 uA full, 1 uA low
 * The tail is fixed. No current that follows pg reaches it, because any such
@@ -59,9 +59,9 @@ XMfr risegate rise vss vss sg13_hv_nmos w=10u l=1u ng=5
 XMpr risegate risegate vin vin sg13_hv_pmos w=2u l=0.5u ng=1
 XMbr out risegate vin vin sg13_hv_pmos w=20u l=0.5u ng=10
 
-* swg is unused here, kept for the top level's wiring
-
-* wire load of the drawn core
-XCw1 tail vss cparasitic c=20f
-XCw2 out vss cparasitic c=30f
+* servo replicas of the output sink and source
+* Each is half the device it copies, so half its current. The current
+* amplifier's servo nulls their difference on srv, and so the output's.
+XMr1 srv da vss vss sg13_hv_nmos w=4u l=4u ng=1
+XMr3 srv dc vin vin sg13_hv_pmos w=16u l=2u ng=2
 .ends boblet_ota

@@ -28,7 +28,9 @@ vinp inps 0 pwl(0 0.8 2u 0.8 2.01u 0.4 8u 0.4 8.01u 0.8)
 rinp inps inp 1k
 xcinp inp 0 cparasitic c=0.2p
 
-xota vinota 0 inp inn out vbp swg boblet_ota
+* servo node held mid-rail, as the current amplifier's integrator holds it
+vsrv srv 0 {vdd/2}
+xota vinota 0 inp inn out vbp srv boblet_ota
 vout out pg 0
 
 * pg load: the pass array with its Miller cmim, vout held; switches off as in the low range
