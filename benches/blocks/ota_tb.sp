@@ -39,6 +39,7 @@ rswg swgs swg 1k
 vpu pus 0 {vdd}
 rpu pus pu 1k
 xpass vin 0 vout pg swg pu boblet_pass
+.include ../../ip/boblet_pass.spice
 vhold vout 0 1.2
 
 * drains of the current amplifier on pg, estimated
