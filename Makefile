@@ -5,8 +5,8 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT ?= /opt/pdk
-CONFIGS := signoff/boblet_bias.toml signoff/boblet_ota.toml signoff/boblet.toml
-LAYOUTS := boblet_bias boblet_ota
+CONFIGS := signoff/boblet_bias.toml signoff/boblet_ota.toml signoff/boblet_diff.toml signoff/boblet.toml
+LAYOUTS := boblet_bias boblet_ota boblet_diff
 UNITS := tests/measure.test tests/soa.test tests/rules.test
 
 .PHONY: all whole test unit layout rules signoff pending divider soa crossings clean

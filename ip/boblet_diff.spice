@@ -20,7 +20,7 @@ XRp ibd xp vss rhigh w=0.5u l=100u b=0
 XCp xp vss cap_cmim w=26u l=26u
 XMfp fenb fen vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 XMfn fenb fen vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-XCwx x vss cparasitic c=60f
+
 
 * regulated class-AB common gate
 * x sits one amplifier Vgs above ground. The amplifier MA1/MA2 splits the

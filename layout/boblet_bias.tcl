@@ -31,6 +31,6 @@ set y [layout::bands $devices [list [list $nmos $pmos]] [dict create 0.up [list 
 # drops where a drain rises
 layout::resistors $devices $bars -10.0 [expr {$y + 1.5}] 0.up
 
-layout::route {vin vss ibias bon fen vbp ibd}
+layout::route [layout::ports $root/ip/boblet_bias.spice boblet_bias]
 layout::finish
 quit -noprompt

@@ -19,13 +19,14 @@ dict for {name device} $devices {
         sg13_hv_nmos - sg13_hv_pmos { dict lappend groups "$model [lindex $nets 3]" $name }
         rppd - rhigh { lappend resistors $name }
         cap_cmim { lappend capacitors $name }
+        cparasitic { }
         default { error "$name: no place for a $model" }
     }
 }
 
 # chain the resistors into strings: an inner net joins exactly two of them
 # and nothing else
-set ports {vin vss vout pg ibd srv pu}
+set ports [layout::ports $root/ip/boblet_diff.spice boblet_diff]
 set ends [dict create]
 foreach name $resistors {
     foreach net [lrange [lindex [dict get $devices $name] 1] 0 1] {

@@ -31,6 +31,6 @@ layout::bands $devices [list \
     [list $lower [lrange $pmos 0 $half-1]] \
     [list $upper [lrange $pmos $half end]]]
 
-layout::route {vin vss inp inn out vbp srv}
+layout::route [layout::ports $root/ip/boblet_ota.spice boblet_ota]
 layout::finish
 quit -noprompt

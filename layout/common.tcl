@@ -104,6 +104,18 @@ proc layout::devices {path cell} {
     return $result
 }
 
+# Port names of a subcircuit, lower-case
+proc layout::ports {path cell} {
+    set text [string map [list "\n+" " "] [slurp $path]]
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
+            return [lrange $words 2 end]
+        }
+    }
+    error "no subcircuit $cell in $path"
+}
+
 # A SPICE value in um: 2u, 0.5, or {expression} of .param values
 proc layout::number {value values} {
     if {[regexp {^\{(.*)\}$} $value -> expression]} {
@@ -419,7 +431,7 @@ proc layout::route {ports} {
 }
 
 # A resistor string as bars laid flat from x y upward, each 2 um right of and
-# 2.6 um over the one before, so that every bar end drops past the bars
+# just over the one before, so that every bar end drops past the bars
 # below it. Neighbouring bars share a net at one side, where their ends are
 # joined; the string's outer ends are added to the terminals of channel.
 # Returns {y x}, the y over the last bar and the x right of every bar.
@@ -431,9 +443,10 @@ proc layout::resistors {devices names x y channel} {
         device $name $model $params $x $y
         rotate 90
         select cell $name
-        set right [expr {max($right, [lindex [box values] 2])}]
+        lassign [box values] x1 y1 x2 y2
+        set right [expr {max($right, $x2)}]
         set x [expr {$x + 2.0}]
-        set y [expr {$y + 2.6}]
+        set y [expr {$y2 + 0.1}]
     }
     writeall force
     set index 0

@@ -19,6 +19,7 @@ rswg swgs swg 1k
 vpus pus 0 {vdd}
 rpus pus pu 1k
 xpass vin 0 vsns pg swg pu boblet_pass
+.include ../../ip/boblet_pass.spice
 
 * bench loop on pg
 * The integrator's operating point sets pg where the array carries iload, at
