@@ -24,9 +24,9 @@ XCwx x vss cparasitic c=60f
 
 * regulated class-AB common gate
 * x sits one amplifier Vgs above ground. The amplifier MA1/MA2 splits the
-* 2 uA of XMtop 5:1, so the diodes MBN and MBP carry 1/3 uA each and the
-* 4x copies MN and MP carry the 1.3 uA quiescent. MP and MBP sit in a well
-* of their own on x, since a body on vin would cut them off.
+* 2 uA of XMtop about 5:1, so the diodes MBN and MBP carry about 1/3 uA and
+* the 4x copies MN and MP the 1.4 uA quiescent. MP and MBP sit in a well of
+* their own on x, since a body on vin would cut them off.
 XMa1 gn x vss vss sg13_hv_nmos w=5u l=3u ng=5
 XMa2 gp x vss vss sg13_hv_nmos w=1u l=3u ng=1
 XMbn gn gn x vss sg13_hv_nmos w=2.8u l=0.7u ng=1
@@ -47,10 +47,11 @@ XMpd2 pd2 pd2 vin vin sg13_hv_pmos w=2u l=1u ng=1
 XMpu pg pd2 vin vin sg13_hv_pmos w=12u l=1u ng=6
 
 * servo on the push quiescent
-* The OTA's replicas meet on srv, whose 10 pF and their output resistance
-* make the integrator. XMsv adds its 1/3 uA to the push diode; the 1.1 Mohm
-* of rhigh under it sets its transconductance near 0.6 uS, for a DC gain
-* of about 30.
+* The OTA's replicas meet on sv, whose 10 pF and their output resistance
+* make the integrator. XMsv adds its 1/3 uA to the push diode, and the
+* 1.1 Mohm of rhigh under it holds its transconductance near 0.6 uS. The DC
+* gain is 35 at 1 mA; it falls to 8 at 20 mA, where the OTA's tracking tail
+* raises the replicas' current.
 XMsv pd2 sv ssv vss sg13_hv_nmos w=2u l=1u ng=1
 XRs1 ssv rs1 vss rhigh w=0.5u l=92.5u b=0
 XRs2 rs1 rs2 vss rhigh w=0.5u l=92.5u b=0

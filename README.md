@@ -7,9 +7,10 @@ set the output over about 8 % either way in 1 % steps.
 
 The loop follows Milliken's capless compensation. The dominant pole sits at the error amplifier's
 output, which is the pass gate. A differentiator capacitor on the output drives a common-gate
-current amplifier that sinks current from the pass gate, so a fast loop answers a load edge
-beside the slow one. The common-gate bias, the OTA tail and the push that balances the sink all
-follow the load through sense devices on the pass gate.
+current amplifier that sinks current from the pass gate as the output falls and pushes into it
+as the output rises, so a fast loop answers a load edge beside the slow one. The current amplifier
+is class AB with a constant quiescent; a slow servo holds its push and sink in balance by nulling
+the OTA's output current, and a sink-only boost carries the large edge.
 
 Every block is a hand-written SPICE subcircuit of sg13_hv devices, rppd resistors and cap_cmim
 capacitors, with estimated wire loads (cparasitic) on the long nets. The divider netlist is typed
@@ -34,8 +35,8 @@ out by a short script (ip/gen_div.tcl) beside it.
 |---|---|---|
 | boblet_ldo | ip/boblet_ldo.spice | top level: wires the six blocks, nothing else |
 | boblet_bias | ip/boblet_bias.spice | cascoded NMOS tree from the 1 uA reference: vbp for the OTA tail, ibd for the differentiator; branches scaled by the range |
-| boblet_ota | ip/boblet_ota.spice | PMOS-input symmetric OTA, B = 1, with a load-tracking tail (1/250 of the array full, 1/100 of segment 0 low) |
-| boblet_diff | ip/boblet_diff.spice | Cf (0.92 pF, plus 0.17 pF joined in the low range) into a common-gate stage; wide-swing cascoded PMOS and NMOS mirrors sink 12 x the Cf current from pg; a replica push source; load-tracking bias through a 1 us filter |
+| boblet_ota | ip/boblet_ota.spice | PMOS-input symmetric OTA, B = 1, with a load-tracking tail (1/250 of the array full, 1/100 of segment 0 low), and two half-current replicas of its output devices on srv for the servo |
+| boblet_diff | ip/boblet_diff.spice | Cf (2.28 pF full, 1.50 pF low) into a regulated class-AB common gate; sink through 1:1 PMOS and 1:6 NMOS mirrors, push through NMOS and 1:6 PMOS mirrors, 1.3 uA input quiescent; servo on the push quiescent from the OTA's replicas (srv), held in reset about 10 us after pu; sink-only boost |
 | boblet_pass | ip/boblet_pass.spice | ten 300 um x 0.5 um PMOS segments, nine behind PMOS source switches; 7 pF Miller cmim from pg to the drains; pg pull-up |
 | boblet_div | ip/boblet_div.spice | 2046-unit rppd string, 16 taps, NMOS mux tree (offset binary), compensating capacitors at fb, 30 uA bleed leg |
 | boblet_ctrl | ip/boblet_ctrl.spice | Schmitt inputs, soft start of the reference (tau 1.85 us), pull-up release timer, range sequence with 2 us ramps of the source switches |

@@ -4,7 +4,7 @@ Each entry is a failure met while building the circuit or its benches, with its 
 that went in. Figures are from the schematic at the typical corner (tt, 3.3 V, 27 C) unless an
 entry says otherwise.
 
-## Circuit
+## Circuit, first cut
 
 **Bias tree, mirror error.** The first bias tree was a plain NMOS mirror. Its outputs moved by
 more than the 5 % budget between 1.8 V and 3.6 V, because the output devices saw the full supply
@@ -30,9 +30,9 @@ string has 17 elements.
 **Push and sink mismatch in the current amplifier.** The first current amplifier took its push
 source from a plain PMOS mirror and its sink from a plain NMOS mirror. Channel-length modulation
 made their DC currents differ by several percent of the OTA output current, which moved Vout with
-load. The sink is now cascoded, with the cascode gate from a stacked diode, and the push source is
-a replica common-gate stage at the same bias with long (L = 4 um) mirror devices. diff_blk reads
-a DC balance of 0.3 nA.
+load. The first cut then cascoded the sink, with the cascode gate from a stacked diode, and took
+the push source from a replica common-gate stage at the same bias. The old diff_blk read a DC
+balance of 0.3 nA at one seed, but mismatch still left microamps (next section).
 
 **Missing ibd wire.** The differentiator's fixed bias input was left unconnected in the first top
 level. The common-gate stage then ran on the tracking current alone and the loop had no fast path
@@ -92,11 +92,92 @@ in the full range.
 replica, the sink through the fast common-gate path. With 13 x 128 um2 of gate on dq the push
 lagged on load release, drove pg up, and Vout fell 0.59 V after the release edge. With a fast push
 (16u/2u) the overshoot rose to 165 mV; with W/L 2 (8u/4u) the DC balance at 20 mA was 0.4 % off.
-The push devices are 22u/2.8u (W/L 8, half the gate area).
+The first cut kept its push devices at 19u/2.4u (W/L 8).
 
 **Offset from a smaller low-range tail.** Halving the OTA tail in the low range helped the phase
 margin, but the remaining push and sink mismatch then put Vout 2 % high at 10 uA. The OTA has a
 third tail unit instead (6 uA full, 1.5 uA low at no load).
+
+## Current amplifier, Revision 2
+
+Figures in this section are from `signoff sim` runs of one bench at a time on the schematic.
+
+**PMOS common gate cut off by its body.** The first operating point of the class-AB input had
+every common-gate device off and x floating at 0.78 V. With its body on vin and its source on x,
+the PMOS common gate's threshold rose by the body effect beyond the gate drive it had. MP and
+MBP now sit in a well of their own tied to x, whose junction is counted in the wire load on x.
+
+**Servo reset switch that could not pass its level.** A PMOS reset switch on srv passed the
+reset level of about 0.5 V at 1.8 V, ss, -40 C with 0.5 V of gate drive, against a threshold
+near 0.8 V, so srv sank to ground. Every switch on the servo node is now a transmission gate.
+
+**Servo device with no headroom at 1.8 V.** The servo was first a PMOS with rhigh degeneration
+from vin, feeding the push diode. At 1.8 V, ss, -40 C its resistor drop and Vsg left its replica's
+current sink in triode. The servo is an NMOS with its degeneration to ground, adding current to
+the push path's PMOS diode; srv then sits 0.9 to 1.45 V above ground at the three corners.
+
+**Mirrors with short devices.** With 0.5 um copies the fast path was 25 % faster, but the NMOS
+copy of the push path carried 1.7 times its diode instead of 0.75 times (drain-induced barrier
+lowering at 2.4 V against 0.6 V on the diode), and a copy with a longer channel than its diode
+carried 56 % of it. The push then exceeded the sink by 4 to 6 uA at the servo's reset state, more
+than the servo's range. It sat at its rail and Vout stopped at 1.09 V after enable. Every mirror
+now has one length, NMOS copies 1 um, PMOS 0.8 um, the common-gate pair 0.7 um; the push and sink
+then agree within 0.7 uA over 1.8 to 3.6 V and the three corners with the servo held.
+
+**Faster fast path, smaller phase margin.** The 0.5 um mirrors also raised Ai Cf to 16 pF. The
+loop crossed at 10 to 24 MHz, where every pole of the path lags, and the stab bench read 4.8
+degrees at 10 pF, 200 uA in the low range (25 degrees at 10 pF, 2 mA). The plateau Ai Cf / Cm
+decides where the loop crosses, so the low range, which runs a quarter of the current, now has
+two thirds of Cf (1.50 pF against 2.28 pF). pm_low then reads 66 to 122 degrees at tt.
+
+**Parked Cf section on the bias line.** The Cf section that is out in the low range was first
+parked on the ibd diode. Its current then modulated every bias of the block, and the fast path's
+phase turned by 39 degrees at 1 MHz. The park node is now a copy of the ibd voltage behind
+rhigh and 1 pF of cmim.
+
+**Servo windup at start-up.** While the OTA slews pg down after enable, the sink replica wins,
+so srv fell to ground, the servo switched off, and it came back only at the OTA's small residual
+current over 10 pF. Start-up overshot by 83 to 85 mV and took 23 us (full) and 44 us (low) at no
+load. Holding srv at a weak replica of the servo device while pu was low did not help, since the
+replicas pulled the replica node to ground as well. The replicas are now cut off the integrating
+node during reset, which is precharged from a 12x copy of the servo device and its resistor,
+fed 4 uA only while reset lasts; reset ends about 10 us after pu rises, through an rhigh and
+cmim delay. Start-up then takes 8.9 to 11.2 us in the full range with 7.6 mV of overshoot. In
+the low range, where the 1 uA OTA tail slews pg for about 14 us, the servo is released before
+regulation and still winds; startup_low reads 27.3 us and the overshoot 54.5 mV at no load.
+
+**Boost too late at slow_cold.** The first sink-only boost compared a copy of the sink path's
+input with a fixed sink from ibd. At slow_cold the quiescent is lower against ibd, so the
+threshold lay at 4.3 times it, and the boost node had to rise from ground to the cold threshold
+of about 0.75 V with less than 1 uA. fast_path_sink read 25.5 uA at 40 ns. The threshold is now
+three quarters of the push path's input current, which falls as the sink path's rises, with a
+half copy of the sink input against it and 24x of the excess sunk from pg. diff_blk reads 123.5
+(tt), 62.4 (slow_cold) and 123.4 uA (fast_hot).
+
+**Block bench without the pass array.** The old diff_blk held pg at 2.2 V at every corner, 0.4 V
+above vin at slow_cold. pg is now the real pass gate, set by a slow bench integrator to the
+level at which the array carries 20 mA (0.58 V at slow_cold, 2.20 V at tt, 2.61 V at fast_hot).
+The integrator also supplies the block's DC current through its 10 kohm, so its first gain of
+1e-4 left 3.2 mA of load error; it now has unity gain into 10 uF. The divider-side 10 ohm at vsns
+let the array's milliamps halve the 150 mV edge, so the bench now drives vsns through 0.1 ohm.
+
+**Operating-point figures lost in the balance bench.** servo_blk prints figures from its
+operating point and then runs a short transient. Vectors made after `op` belong to its plot, so
+they vanished once the transient opened a new one. The op figures are printed before the
+transient, and the drift refers to them through `op1`.
+
+**Noise (open).** At tt, 10 mA, the output noise is 68.5 uVrms against the 80 uVrms stretch limit;
+the current amplifier gives 46.3 uVrms of it against its budget of 40. The leading devices are
+the sink mirror's diode XMnd2 (24.1 uV, flicker), the push path's first mirror XMnc and XMnd
+(17.5 and 16.4 uV) and the OTA's two servo replicas (15.9 and 14.5 uV). At 10 mA the OTA's
+tracking tail puts about 11 uA in each replica, so the servo's gain there is only about 3 and
+it hardly shapes the flicker.
+
+**Overshoot on load release (open).** overshoot_full reads 187 mV and overshoot_low 201 mV at tt.
+On release the fast path can push only Ai Cf times the slope of Vout, a few microamps, and the
+OTA's load-tracking tail collapses as pg rises. The first cut met these rows through a 449 uA DC
+push at 20 mA, which is what made it mismatch-bound. The OTA's two-way output boost is the plan's
+answer; this block's boost is sink-only.
 
 ## Benches
 
@@ -157,11 +238,13 @@ from plain sources, have not shown it. A 2 pF reference-line capacitor, 20 ns ma
 the project's own tolerance in the settle transients each removed some of the failures, but not
 all; the cause is not found yet. Those runs give no figure, and their rows stay pending.
 
-**No start-up at 1 mA on some mismatch seeds (open).** Five of the 20 mismatch seeds whose trim
-runs completed (CI run, tt and slow_cold, schematic) leave Vout near zero through the whole code
-search at 1 mA, and others sit 8 to 20 % off. The cause is not traced yet; the 1:12 sink mirror,
-whose single reference device sets the push and sink match, is the first suspect, since a few
-percent of mismatch there is more than the OTA's output current at light load.
+**No start-up at 1 mA on some mismatch seeds.** Five of the 20 mismatch seeds whose trim runs
+completed (CI run, tt and slow_cold, schematic) left Vout near zero through the whole code search
+at 1 mA, and others sat 8 to 20 % off. The cause was the first cut's push and sink, separate x12
+mirrors whose difference (2.5 to 17 uA sigma) exceeded what the OTA could absorb. Revision 2 of
+the current amplifier balances them with a servo (below). servo_blk regulates every one of its
+20 seeds at 0, 1 and 20 mA (Vout 1.191 to 1.203 V, `signoff sim` at tt, schematic); the trim
+bench's mismatch runs have not been run again on it.
 
 **Noise bench input.** `.noise` needs an input source with an AC value; the first deck named the
 reference source, which carries none. The bench now has its own input source, and the output
