@@ -91,9 +91,10 @@ XMi3p rel relb vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 XMi3n rel relb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * sink-only boost
-* A quarter of the sink path's input current meets three quarters of the push
-* path's. At rest they differ by 3x, so nb sits near ground; on a large fall
-* the first rises as the second falls, and 24x the excess is sunk from pg.
+* Half the sink path's input current meets three quarters of the push path's.
+* At rest the second is 1.5x the first, so nb sits near ground; on a large
+* fall the first rises as the second falls, and 24x the excess is sunk from
+* pg. A 3x margin at rest left the boost too late at slow_cold.
 XMbc nb dn vin vin sg13_hv_pmos w=6.4u l=0.8u ng=2
 XMbt nb dp vss vss sg13_hv_nmos w=18u l=1u ng=6
 XMbd nb nb vss vss sg13_hv_nmos w=1u l=0.5u ng=1

@@ -152,7 +152,9 @@ threshold lay at 4.3 times it, and the boost node had to rise from ground to the
 of about 0.75 V with less than 1 uA. fast_path_sink read 25.5 uA at 40 ns. The threshold is now
 three quarters of the push path's input current, which falls as the sink path's rises, with a
 half copy of the sink input against it and 24x of the excess sunk from pg. diff_blk reads 123.5
-(tt), 62.4 (slow_cold) and 123.4 uA (fast_hot).
+(tt), 62.4 (slow_cold) and 123.4 uA (fast_hot). With a quarter copy against three quarters, a
+margin of 3x at rest, it read 25.5 uA at slow_cold, so the boost now starts once the sink input
+is about 1.4 times its quiescent on an edge that the input splits 4:1, not at 3 times.
 
 **Block bench without the pass array.** The old diff_blk held pg at 2.2 V at every corner, 0.4 V
 above vin at slow_cold. pg is now the real pass gate, set by a slow bench integrator to the
