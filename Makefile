@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 TCLSH ?= tclsh
 CONFIGS := signoff/boblet.toml
 
-.PHONY: all whole test unit signoff pending divider clean
+.PHONY: all whole test unit signoff pending times divider clean
 
 # the whole circuit at the typical corner, printing its figures
 all: whole
@@ -18,8 +18,14 @@ test: unit signoff pending
 
 unit:
 	@mkdir -p build
-	$(TCLSH) tests/measure.test | tee build/unit.log
-	@awk '/Total/ {print $$5}' build/unit.log > build/unit.count
+	@rm -f build/unit.log
+	@for test in tests/*.test; do \
+	  echo "$(TCLSH) $$test"; \
+	  $(TCLSH) $$test > build/unit.part 2>&1; status=$$?; \
+	  cat build/unit.part | tee -a build/unit.log; \
+	  [ $$status -eq 0 ] || exit 1; \
+	done
+	@awk '/Total/ {sum += $$5} END {print sum}' build/unit.log > build/unit.count
 
 signoff:
 	@for config in $(CONFIGS); do \
@@ -30,6 +36,10 @@ signoff:
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# each bench's runs and seconds in the last sign-off, from its run folders
+times:
+	$(TCLSH) benches/times.tcl build/signoff/boblet
 
 # retype the divider netlist from its generator
 divider:

@@ -15,11 +15,23 @@ Cl vsns 0 {cload}
 
 .control
 set num_threads=1
+save v(vsns) i(vin)
 tran 10n 40u
 meas tran isup avg i(vin) from=35u to=40u
 meas tran vo avg v(vsns) from=35u to=40u
+meas tran vmin min v(vsns) from=35u to=40u
+meas tran vmax max v(vsns) from=35u to=40u
 let ignd = -isup*1e6
+
+* the current is that of a regulating circuit only if Vout stays near 1.200 V
+* through the window
+let settled = abs(vmin/1.2 - 1)*100
+let stray = abs(vmax/1.2 - 1)*100
+if stray > settled
+  let settled = stray
+end
 echo ignd_ua = $&ignd
 echo vout_v = $&vo
+echo vout_settled_pct = $&settled
 .endc
 .end

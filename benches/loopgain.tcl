@@ -52,13 +52,15 @@ Via pda vsa dc 0 ac 1
 Iia 0 pda dc 0 ac 0
 Cla vsa 0 100p
 Ila vsa 0 $iload
+* twin
 Bibiasb vin ibiasb I = 1u*min(1, max(0, (V(vin) - V(ibiasb))/0.2))
 Ribiasb vin ibiasb 100meg
 Xb vin 0 pdb vsb vref ibiasb en range trim3 trim2 trim1 trim0 boblet_ldo
 Vib pdb vsb dc 0 ac 0
 Iib 0 pdb dc 0 ac 1
 Clb vsb 0 100p
-Ilb vsb 0 $iload"
+Ilb vsb 0 $iload
+* twin end"
 set control "set num_threads=1
 op
 print v(vsa) v(xa.pg)
@@ -68,8 +70,10 @@ let tl = -1/(1-1/(2*(i(via)*v(pdb) - v(pda)*i(vib)) + v(pda) + i(vib)))
 let tdb = db(tl)
 print tdb"
 
-# simulate from the settled state, and judge
-if {[catch {measure::settle_and_run $env(SIGNOFF_DIR) loopgain $circuit $control {}} text]} {
+# simulate from the settled state, copy b at the operating point of copy a,
+# and judge
+set twin {xa xb pda pdb vsa vsb ibias ibiasb}
+if {[catch {measure::settle_and_run $env(SIGNOFF_DIR) loopgain $circuit $control {} vsa $twin} text]} {
     puts stderr "loopgain: $text"
     exit 1
 }

@@ -17,12 +17,23 @@ Il vsns 0 PWL(0 0 20u 0 21u {iload})
 
 .control
 set num_threads=1
+save v(vsns)
 tran 5n 80u
 meas tran vbefore avg v(vsns) from=35u to=40u
+meas tran vmin min v(vsns) from=35u to=40u
+meas tran vmax max v(vsns) from=35u to=40u
 let dev = abs(v(vsns) - vbefore)
 meas tran worst max dev from=40u to=80u
 let disturb = worst*1000
+
+* the disturbance is measured from a level that must have settled near 1.200 V
+let settled = abs(vmin/1.2 - 1)*100
+let stray = abs(vmax/1.2 - 1)*100
+if stray > settled
+  let settled = stray
+end
 echo disturb_mv = $&disturb
 echo vout_before_v = $&vbefore
+echo vout_settled_pct = $&settled
 .endc
 .end

@@ -4,8 +4,8 @@ BOBLET load step: ilo -> ihi -> ilo with 1 us edges, 100 pF
 .include ../ip/boblet_ldo.spice
 
 * enable at 1 us, range held; the load rises to ilo once the regulator is up
-* (a current drawn from an unregulated output pulls it far below ground), and
-* the regulator has settled by 55 us
+* (a current drawn from an unregulated output pulls it far below ground),
+* steps to ihi at 35 us and back to ilo at 45 us
 Ven ens 0 PWL(0 0 1u 0 1.01u {vdd})
 Ren ens en 1k
 Vrg rgs 0 {range*vdd}
@@ -14,17 +14,22 @@ Rrg rgs range 1k
 Xdut vin 0 vout vsns vref ibias en range trim3 trim2 trim1 trim0 boblet_ldo
 Vsns vout vsns 0
 Cl vsns 0 {cload}
-Il vsns 0 PWL(0 0 20u 0 21u {ilo} 60u {ilo} 61u {ihi} 75u {ihi} 76u {ilo})
+Il vsns 0 PWL(0 0 20u 0 21u {ilo} 35u {ilo} 36u {ihi} 45u {ihi} 46u {ilo})
 
 .control
 set num_threads=1
-tran 2n 90u
-meas tran vlo avg v(vsns) from=55u to=60u
-meas tran minup min v(vsns) from=60u to=75u
-meas tran maxup max v(vsns) from=60u to=75u
-meas tran vhi avg v(vsns) from=70u to=75u
-meas tran mindown min v(vsns) from=75u to=90u
-meas tran maxdown max v(vsns) from=75u to=90u
+save v(vsns)
+tran 2n 55u
+meas tran vlo avg v(vsns) from=31u to=35u
+meas tran minlo min v(vsns) from=31u to=35u
+meas tran maxlo max v(vsns) from=31u to=35u
+meas tran minup min v(vsns) from=35u to=45u
+meas tran maxup max v(vsns) from=35u to=45u
+meas tran vhi avg v(vsns) from=42u to=45u
+meas tran minhi min v(vsns) from=42u to=45u
+meas tran maxhi max v(vsns) from=42u to=45u
+meas tran mindown min v(vsns) from=45u to=55u
+meas tran maxdown max v(vsns) from=45u to=55u
 
 * each edge against the level settled before it: a dip below it is undershoot,
 * a rise above it overshoot, on the load edge and on its release alike
@@ -40,11 +45,22 @@ let over = over_down
 if over_up > over
   let over = over_up
 end
+
+* the settled levels those figures rest on: the farthest from 1.200 V that
+* Vout strays in the windows before each edge
+let settled = abs(minlo/1.2 - 1)*100
+foreach level $&maxlo $&minhi $&maxhi
+  let stray = abs($level/1.2 - 1)*100
+  if stray > settled
+    let settled = stray
+  end
+end
 echo undershoot_mv = $&under
 echo overshoot_mv = $&over
 echo undershoot_load_mv = $&under_up
 echo overshoot_release_mv = $&over_down
 echo vout_lo_v = $&vlo
 echo vout_hi_v = $&vhi
+echo vout_settled_pct = $&settled
 .endc
 .end

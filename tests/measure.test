@@ -2,11 +2,18 @@
 
 package require tcltest
 namespace import ::tcltest::*
+
+# scratch files go to a folder of their own, never the working directory
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] boblet-measure-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
 source [file join [file dirname [info script]] .. benches lib measure.tcl]
 
 # numbers to six digits, words as they are
 proc rounded {values} {
-    lmap value $values {expr {[string is double -strict $value] ? [format %.6g $value] : $value}}
+    lmap value $values {
+        if {[string is double -strict $value]} {format %.6g $value} else {set value}
+    }
 }
 
 # subcircuit devices
@@ -120,54 +127,6 @@ test steps-3 {a missing code fails} -body {
     measure::steps_pct {-1 1.188 1 1.224} 1.2 -1 1
 } -returnCodes error -result {no output for code 0}
 
-test bits-1 {two's complement pins, trim3 first} {
-    list [measure::code_bits -8] [measure::code_bits -1] [measure::code_bits 0] [measure::code_bits 7]
-} {{1 0 0 0} {1 1 1 1} {0 0 0 0} {0 1 1 1}}
-
-test bits-2 {a code out of range fails} -body {
-    measure::code_bits 8
-} -returnCodes error -result {trim code 8 out of range}
-
-# transient schedules
-set steps [list \
-    [dict create vin 3.3 en 0 length 1e-6 tag ""] \
-    [dict create vin 3.3 en 1 edge 10e-9 length 19e-6 tag ""] \
-    [dict create vin 1.8 en 1 edge 0.5e-6 length 3e-6 tag "low"] \
-    [dict create vin 3.6 en 1 edge 0.5e-6 length 3e-6 tag "high"]]
-set plan [measure::schedule $steps {vin en} 0.5e-6]
-
-test schedule-1 {en rises over its edge after the rest step} {
-    rounded [dict get $plan points en]
-} {0 0 1e-6 0 1.01e-6 1}
-
-test schedule-2 {vin falls and rises over its edges, and holds between} {
-    rounded [dict get $plan points vin]
-} {0 3.3 2e-5 3.3 2.05e-5 1.8 2.3e-5 1.8 2.35e-5 3.6}
-
-test schedule-3 {judged windows are the last part of their steps, in order} {
-    lmap window [dict get $plan windows] {rounded $window}
-} {{low 2.25e-5 2.3e-5} {high 2.55e-5 2.6e-5}}
-
-test schedule-4 {the stop time is the sum of the lengths} {
-    rounded [dict get $plan stop]
-} {2.6e-5}
-
-test schedule-5 {a step too short for its edge and window fails} -body {
-    measure::schedule [list [lindex $steps 0] [dict create vin 1.8 en 0 edge 1e-6 length 1.2e-6 tag x]] {vin en} 0.5e-6
-} -returnCodes error -match glob -result {step of * s is not longer than its edge and window}
-
-test schedule-6 {no steps fail} -body {
-    measure::schedule {} {vin} 1e-6
-} -returnCodes error -result {no steps}
-
-test pwl-1 {PWL pairs, eight a line} {
-    measure::pwl_source {0 0 1 1 2 0 3 1 4 0 5 1 6 0 7 1 8 0}
-} "PWL(\n+ 0 0 1 1 2 0 3 1 4 0 5 1 6 0 7 1\n+ 8 0)"
-
-test pwl-2 {an odd list fails} -body {
-    measure::pwl_source {0 1 2}
-} -returnCodes error -result {PWL points come in pairs}
-
 # settled state as nodesets
 set settled " time            en              xdut.pg         n.xdut.xm1.nsg13#DI vin#branch
  4.990000e-05  3.300000e+00  2.710000e+00  1.000000e+00  -1.0e-03
@@ -190,6 +149,177 @@ test nodesets-4 {a garbled value fails} -body {
     measure::nodesets " time en\n 5e-05 nan\n"
 } -returnCodes error -result {garbled value nan of en}
 
+test nodesets-5 {the row nearest a time, not the last} {
+    measure::nodesets $settled 4.99e-05
+} {{.nodeset v(en)=3.300000e+00} {.nodeset v(xdut.pg)=2.710000e+00}}
+
+test nodesets-6 {a copy of the scale is no node} {
+    measure::nodesets " time time vsns\n 1e-05 1e-05 1.2\n"
+} {{.nodeset v(vsns)=1.2}}
+
+test twin-1 {the twin's nodes take the values of their matches} {
+    measure::twin_nodesets {{.nodeset v(pda)=1.2} {.nodeset v(xa.pg)=2.5} {.nodeset v(xab)=3}} {pda pdb xa xb}
+} {{.nodeset v(pda)=1.2} {.nodeset v(xa.pg)=2.5} {.nodeset v(xab)=3} {.nodeset v(pdb)=1.2} {.nodeset v(xb.pg)=2.5}}
+
+test twin-2 {an odd list of pairs fails} -body {
+    measure::twin_nodesets {{.nodeset v(a)=1}} {a}
+} -returnCodes error -result {twin nodes come in pairs}
+
+test twin-3 {a garbled nodeset fails} -body {
+    measure::twin_nodesets {{.ic v(a)=1}} {a b}
+} -returnCodes error -match glob -result {garbled nodeset*}
+
+# swept values
+set swept " v-sweep         v(vsns)         vin
+ 0.000000e+00    1.206000e+00    3.3
+ 5.000000e-01    1.195000e+00    3.6
+ 1.000000e+00    1.194000e+00    3.6
+"
+
+test column-1 {one column against the scale} {
+    measure::column $swept v(vsns)
+} {{0.000000e+00 1.206000e+00} {5.000000e-01 1.195000e+00} {1.000000e+00 1.194000e+00}}
+
+test column-2 {a missing column fails} -body {
+    measure::column $swept v(vout)
+} -returnCodes error -result {no column v(vout)}
+
+test column-3 {a short row fails} -body {
+    measure::column " v-sweep v(vsns)\n 0 1.2\n 1\n" v(vsns)
+} -returnCodes error -match glob -result {garbled row*}
+
+test column-4 {a header alone fails} -body {
+    measure::column " v-sweep v(vsns)\n" v(vsns)
+} -returnCodes error -result {no values of v(vsns)}
+
+test points-1 {values at the asked points, in their order} {
+    measure::at_points [measure::column $swept v(vsns)] {1 0}
+} {1.194000e+00 1.206000e+00}
+
+test points-2 {a point the sweep never reached fails} -body {
+    measure::at_points [measure::column $swept v(vsns)] {0.25}
+} -returnCodes error -result {the sweep did not reach 0.25}
+
+test fallbacks-1 {gmin stepping that succeeds is no fallback} {
+    measure::fallbacks "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+} {}
+
+test fallbacks-2 {failed gmin stepping and the transient operating point are} {
+    llength [measure::fallbacks "Warning: Dynamic gmin stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"]
+} {3}
+
+# loop gain margins: magnitude falling 20 dB a decade through 0 dB at 1 MHz
+# (straight in log f), with the given phases at each point
+proc loop {phases {frequencies {1 1e5 1e6 1e7}} {magnitudes {100 20 0.000001 -20}}} {
+    measure::loop_margins $frequencies $magnitudes $phases
+}
+
+test loop-1 {the crossing's frequency and margin} {
+    set margins [loop {0 -100 -120 -140}]
+    rounded [list [dict get $margins ugf] [dict get $margins pm] [dict get $margins phase_1hz]]
+} {1e+06 60 0}
+
+test loop-2 {a phase past -180 degrees gives a negative margin} {
+    rounded [dict get [loop {0 -190 -200 -210}] pm]
+} {-20}
+
+test loop-3 {a phase lead is measured from +180 degrees} {
+    rounded [dict get [loop {0 40 30 20}] pm]
+} {150}
+
+test loop-4 {the phase at 1 Hz of a loop that is not minimum-phase} {
+    rounded [dict get [loop {-178 -100 -120 -140}] phase_1hz]
+} {-178}
+
+test loop-5 {the phase at 1 Hz between two points} {
+    rounded [dict get [loop {-10 -100 -120 -140} {0.1 1e5 1e6 1e7}] phase_1hz]
+} {-25}
+
+# two crossings: down at 1 kHz, up at 10 kHz, down again at 1 MHz
+set frequencies {1 1e2 1e3 1e4 1e5 1e6 1e7}
+set magnitudes {40 20 0 -10 10 0 -20}
+test loop-6 {every crossing is judged, the worst one later} {
+    set margins [measure::loop_margins $frequencies $magnitudes {0 -20 -40 -60 -80 -150 -170}]
+    rounded [list [llength [dict get $margins crossings]] [dict get $margins pm] [dict get $margins ugf]]
+} {3 30 1e+06}
+
+test loop-7 {every crossing is judged, the worst one first} {
+    set margins [measure::loop_margins $frequencies $magnitudes {0 -120 -170 -90 -80 -60 -70}]
+    rounded [list [dict get $margins pm] [dict get $margins ugf]]
+} {10 1000}
+
+test loop-8 {the gain margin where the phase passes -180 degrees below 0 dB} {
+    rounded [dict get [loop {0 -100 -120 -200}] gm]
+} {15}
+
+test loop-9 {no gain margin where the phase never reaches -180 degrees} {
+    dict get [loop {0 -100 -120 -140}] gm
+} {}
+
+test loop-10 {a loop gain that never crosses 0 dB fails} -body {
+    measure::loop_margins {1 10 100} {-1 -2 -3} {0 -10 -20}
+} -returnCodes error -result {the loop gain never crosses 0 dB}
+
+test loop-11 {a loop gain above 0 dB at the end of the sweep fails} -body {
+    measure::loop_margins {1 10 100} {20 10 1} {0 -10 -20}
+} -returnCodes error -match glob -result {the loop gain is still above 0 dB*}
+
+test loop-12 {a sweep that starts above 1 Hz fails} -body {
+    measure::loop_margins {10 100 1000} {20 0.5 -20} {0 -10 -20}
+} -returnCodes error -result {the sweep does not cover 1 Hz}
+
+test loop-13 {a garbled point fails} -body {
+    measure::loop_margins {1 10 100} {20 nan -20} {0 -10 -20}
+} -returnCodes error -match glob -result {garbled loop gain point*}
+
+test loop-14 {unequal lists fail} -body {
+    measure::loop_margins {1 10 100} {20 -20} {0 -10 -20}
+} -returnCodes error -result {the loop gain has no sweep to judge}
+
+# ngspice runs, through a stand-in on PATH that prints a log and exits with
+# STANDIN_STATUS
+set bin [makeDirectory bin]
+set standin [makeFile "#!/bin/sh
+echo 'Doing analysis at TEMP = 27.000000'
+echo \"\${STANDIN_TEXT:-vout_v = 1.2}\"
+exit \${STANDIN_STATUS:-0}" ngspice $bin]
+file attributes $standin -permissions 0755
+set runs [makeDirectory runs]
+set path $env(PATH)
+
+proc stand_in {status text {may_fail {}}} {
+    global env bin runs path
+    set env(PATH) "$bin:$path"
+    set env(STANDIN_STATUS) $status
+    set env(STANDIN_TEXT) $text
+    try {
+        measure::run_ngspice $runs [file join $runs deck.sp] $may_fail
+    } finally {
+        set env(PATH) $path
+    }
+}
+
+test run-1 {a clean run gives its printed text} {
+    dict get [measure::figures [stand_in 0 "vout_v = 1.2"]] vout_v
+} {1.2}
+
+test run-2 {a non-zero exit fails though the log holds figures} -body {
+    stand_in 1 "vout_v = 1.2"
+} -returnCodes error -match glob -result {ngspice exited with status 1 *}
+
+test run-3 {an error in the log fails with a zero exit} -body {
+    stand_in 0 "doAnalyses: TRAN:  Timestep too small"
+} -returnCodes error -match glob -result {ngspice failed: *Timestep too small*}
+
+test run-4 {a failed measure that may fail is let through} {
+    string match "*out of interval*" [stand_in 0 "Error: measure  f180  when(WHEN) : out of interval" f180]
+} {1}
+
+test run-5 {any other failed measure fails} -body {
+    stand_in 0 "Error: measure  ugf  when(WHEN) : out of interval" f180
+} -returnCodes error -match glob -result {ngspice failed: *ugf*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
+file delete -force $scratch
 exit [expr {$failed > 0}]

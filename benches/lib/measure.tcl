@@ -136,24 +136,87 @@ proc measure::steps_pct {outputs target first last} {
     return [list $low $high]
 }
 
-# Trim pin levels (trim3 trim2 trim1 trim0) for a two's-complement code k
-proc measure::code_bits {k} {
-    if {$k < -8 || $k > 7} {
-        error "trim code $k out of range"
+# Margins of a loop gain swept in frequency: magnitudes in dB, phases in
+# degrees as cph() unwraps them from the first point. In this sign convention
+# a negative-feedback loop sits at 0 degrees at low frequency. Every 0 dB
+# crossing is judged, with the margin 180 - |phase|, so a phase past -180 (or
+# +180) degrees gives a negative margin. Returns a dict of phase_1hz,
+# crossings ({frequency margin} pairs), pm and ugf (the worst crossing's
+# margin and frequency), and gm, the least of -magnitude where the phase
+# passes an odd multiple of 180 degrees below 0 dB ("" where it never does).
+proc measure::loop_margins {frequencies magnitudes phases} {
+    set count [llength $frequencies]
+    if {$count < 2 || [llength $magnitudes] != $count || [llength $phases] != $count} {
+        error "the loop gain has no sweep to judge"
     }
-    set value [expr {$k & 15}]
-    return [list [expr {($value >> 3) & 1}] [expr {($value >> 2) & 1}] [expr {($value >> 1) & 1}] [expr {$value & 1}]]
+    foreach f $frequencies m $magnitudes p $phases {
+        if {![measure::is_number $f] || ![measure::is_number $m] || ![measure::is_number $p] || $f <= 0} {
+            error "garbled loop gain point $f $m $p"
+        }
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $frequencies $i] <= [lindex $frequencies [expr {$i - 1}]]} {
+            error "the frequencies do not rise"
+        }
+    }
+    if {[lindex $frequencies 0] > 1.0 || [lindex $frequencies end] < 1.0} {
+        error "the sweep does not cover 1 Hz"
+    }
+    if {[lindex $magnitudes end] >= 0} {
+        error "the loop gain is still above 0 dB at [lindex $frequencies end] Hz"
+    }
+
+    set phase_1hz ""
+    set crossings {}
+    set gm ""
+    for {set i 1} {$i < $count} {incr i} {
+        set f0 [lindex $frequencies [expr {$i - 1}]]
+        set f1 [lindex $frequencies $i]
+        set m0 [lindex $magnitudes [expr {$i - 1}]]
+        set m1 [lindex $magnitudes $i]
+        set p0 [lindex $phases [expr {$i - 1}]]
+        set p1 [lindex $phases $i]
+        if {$phase_1hz eq "" && $f1 >= 1.0} {
+            set phase_1hz [expr {$p0 + ($p1 - $p0)*log(1.0/$f0)/log($f1/$f0)}]
+        }
+        if {($m0 >= 0) != ($m1 >= 0)} {
+            set t [expr {$m0/($m0 - $m1)}]
+            set f [expr {exp(log($f0) + $t*(log($f1) - log($f0)))}]
+            set phase [expr {$p0 + $t*($p1 - $p0)}]
+            lappend crossings [list $f [expr {180.0 - abs($phase)}]]
+        }
+        set low [expr {min($p0, $p1)}]
+        set high [expr {max($p0, $p1)}]
+        for {set j [expr {int(ceil(($low - 180.0)/360.0))}]} {180.0 + 360.0*$j <= $high} {incr j} {
+            set c [expr {180.0 + 360.0*$j}]
+            if {$c <= $low || $p0 == $p1} continue
+            set m [expr {$m0 + ($c - $p0)/($p1 - $p0)*($m1 - $m0)}]
+            if {$m < 0 && ($gm eq "" || -$m < $gm)} {
+                set gm [expr {-$m}]
+            }
+        }
+    }
+    if {![llength $crossings]} {
+        error "the loop gain never crosses 0 dB"
+    }
+    set worst [lindex [lsort -real -index 1 $crossings] 0]
+    return [dict create phase_1hz $phase_1hz crossings $crossings pm [lindex $worst 1] ugf [lindex $worst 0] gm $gm]
 }
 
 # Run ngspice on a deck in a folder; the printed text, or an error. A failed
 # measure named in may_fail is no error.
 # Notes go to stderr and would split printed lines, so the two are kept apart.
+# ngspice can exit non-zero after it has printed figures, so a log alone is no
+# sign of a good run.
 proc measure::run_ngspice {folder deck {may_fail {}}} {
     set log [file join $folder [file rootname [file tail $deck]].log]
     set errors [file join $folder [file rootname [file tail $deck]].err]
-    if {[catch {exec ngspice -b $deck > $log 2> $errors} message]} {
-        if {![file exists $log]} {
-            error "ngspice did not run: $message"
+    if {[catch {exec ngspice -b $deck > $log 2> $errors} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {error "ngspice exited with status [lindex $code 2] (see $log)"}
+            CHILDKILLED {error "ngspice was stopped by [lindex $code 2] (see $log)"}
+            default {error "ngspice did not run: $message"}
         }
     }
     set text ""
@@ -163,7 +226,7 @@ proc measure::run_ngspice {folder deck {may_fail {}}} {
         close $handle
     }
     foreach line [split $text "\n"] {
-        if {[regexp {^\s*(Error|ERROR)\b} $line] || [regexp {(?i)timestep too small|singular matrix|simulation interrupted} $line]} {
+        if {[regexp {^\s*(Error|ERROR)\y} $line] || [regexp {(?i)timestep too small|singular matrix|simulation interrupted} $line]} {
             if {[regexp {(?i)measure\s+(\S+)} $line -> measure] && [lsearch -exact $may_fail [string tolower $measure]] >= 0} {
                 continue
             }
@@ -176,79 +239,38 @@ proc measure::run_ngspice {folder deck {may_fail {}}} {
     return $text
 }
 
-# A transient schedule: each step is a dict of the signal values it moves to, its edge and its
-# length in seconds, and a tag ("" for a step that is not judged). The first step is the rest
-# state, held for its length. Every signal moves linearly over the step's edge and then holds.
-# Returns a dict of PWL points for each signal, the judged windows as {tag from to} (the last
-# WINDOW seconds of the step) and the stop time.
-proc measure::schedule {steps names window} {
-    if {![llength $steps]} {
-        error "no steps"
-    }
-    set now [dict get [lindex $steps 0] length]
-    set points [dict create]
-    set windows {}
-    set first [lindex $steps 0]
-    foreach name $names {
-        dict set points $name [list 0 [dict get $first $name]]
-    }
-    foreach step [lrange $steps 1 end] {
-        set edge [dict get $step edge]
-        set length [dict get $step length]
-        if {$length <= $edge + $window} {
-            error "step of $length s is not longer than its edge and window"
-        }
-        foreach name $names {
-            set value [dict get $step $name]
-            set last [lindex [dict get $points $name] end]
-            if {$value != $last} {
-                dict lappend points $name $now $last [expr {$now + $edge}] $value
-            }
-        }
-        set now [expr {$now + $length}]
-        if {[dict get $step tag] ne ""} {
-            lappend windows [list [dict get $step tag] [expr {$now - $window}] $now]
-        }
-    }
-    return [dict create points $points windows $windows stop $now]
-}
-
-# PWL points as a source's transient function, continuation lines of eight pairs
-proc measure::pwl_source {points} {
-    if {[llength $points] < 2 || [llength $points] % 2} {
-        error "PWL points come in pairs"
-    }
-    set lines {}
-    set line {}
-    foreach {time value} $points {
-        lappend line [format %.6g $time] $value
-        if {[llength $line] == 16} {
-            lappend lines "+ $line"
-            set line {}
-        }
-    }
-    if {[llength $line]} {
-        lappend lines "+ $line"
-    }
-    return "PWL(\n[join $lines \n])"
-}
-
-# The last row of a wrdata file written with wr_vecnames and wr_singlescale,
-# as .nodeset lines for every node voltage (device-internal nodes, with a #
-# in their names, and currents are left out)
-proc measure::nodesets {text} {
+# One row of a wrdata file written with wr_vecnames and wr_singlescale, as
+# .nodeset lines for every node voltage (device-internal nodes, with a # in
+# their names, currents and a copy of the scale are left out). The row is the
+# last one, or the one
+# whose scale (time, or a swept value) lies nearest AT.
+proc measure::nodesets {text {at ""}} {
     set lines [lmap line [split [string trim $text] "\n"] {string trim $line}]
     if {[llength $lines] < 2} {
         error "no settled values"
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set values [regexp -all -inline {\S+} [lindex $lines end]]
-    if {[lindex $names 0] ne "time" || [llength $names] != [llength $values]} {
+    set row [lindex $lines end]
+    if {$at ne ""} {
+        set best ""
+        foreach line [lrange $lines 1 end] {
+            set scale [lindex [regexp -all -inline {\S+} $line] 0]
+            if {![measure::is_number $scale]} {
+                error "garbled scale value $scale"
+            }
+            if {$best eq "" || abs($scale - $at) < $best} {
+                set best [expr {abs($scale - $at)}]
+                set row $line
+            }
+        }
+    }
+    set values [regexp -all -inline {\S+} $row]
+    if {[llength $names] != [llength $values] || [llength $names] < 2} {
         error "garbled settled values"
     }
     set result {}
     foreach name [lrange $names 1 end] value [lrange $values 1 end] {
-        if {[string first "#" $name] >= 0 || $name eq "time"} continue
+        if {[string first "#" $name] >= 0 || $name eq [lindex $names 0]} continue
         if {![measure::is_number $value]} {
             error "garbled value $value of $name"
         }
@@ -260,37 +282,160 @@ proc measure::nodesets {text} {
     return $result
 }
 
+# One column of a wrdata file written with wr_vecnames and wr_singlescale, as
+# {scale value} pairs in the order written
+proc measure::column {text name} {
+    set lines [lmap line [split [string trim $text] "\n"] {string trim $line}]
+    if {[llength $lines] < 2} {
+        error "no values of $name"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set index [lsearch -exact [lrange $names 1 end] $name]
+    if {$index < 0} {
+        error "no column $name"
+    }
+    incr index
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        set scale [lindex $words 0]
+        set value [lindex $words $index]
+        if {[llength $words] != [llength $names] || ![measure::is_number $scale] || ![measure::is_number $value]} {
+            error "garbled row '[string range $line 0 60]'"
+        }
+        lappend rows [list $scale $value]
+    }
+    return $rows
+}
+
+# The values of a sweep at the given scale points, each of which must be there
+proc measure::at_points {rows points} {
+    set values {}
+    foreach point $points {
+        set found ""
+        foreach row $rows {
+            lassign $row scale value
+            if {abs($scale - $point) <= 1e-6*max(1.0, abs($point))} {
+                set found $value
+            }
+        }
+        if {$found eq ""} {
+            error "the sweep did not reach $point"
+        }
+        lappend values $found
+    }
+    return $values
+}
+
+# The lines by which ngspice says that an operating point needed its fallbacks.
+# Source stepping and the transient operating point start again from zero, so
+# what they find need not be the state the sweep followed.
+proc measure::fallbacks {text} {
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[regexp {(?i)source stepping|transient op|gmin stepping failed} $line]} {
+            lappend lines [string trim $line]
+        }
+    }
+    return $lines
+}
+
+# The nodesets of a copy at the same operating point: for each pair {a b} of
+# TWIN, node b, and every node inside instance b, gets the value of its match
+# in a
+proc measure::twin_nodesets {nodesets twin} {
+    if {[llength $twin] % 2} {
+        error "twin nodes come in pairs"
+    }
+    set result $nodesets
+    foreach line $nodesets {
+        if {![regexp {^\.nodeset v\(([^)]+)\)=(\S+)$} $line -> node value]} {
+            error "garbled nodeset '$line'"
+        }
+        foreach {from to} $twin {
+            if {$node eq $from} {
+                lappend result ".nodeset v($to)=$value"
+            } elseif {[string match $from.* $node]} {
+                lappend result ".nodeset v($to[string range $node [string length $from] end])=$value"
+            }
+        }
+    }
+    return $result
+}
+
+# A deck's circuit and its .control section, split apart; .include paths are
+# made absolute, and the netlist and the corner's header are included last so
+# that their parameters win
+proc measure::deck_parts {file netlist header} {
+    set handle [open $file]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set start [lsearch -regexp $lines {^\s*\.control\s*$}]
+    set stop [lsearch -regexp $lines {^\s*\.endc\s*$}]
+    if {$start < 1 || $stop < $start} {
+        error "$file has no .control section"
+    }
+    set circuit {}
+    foreach line [lrange $lines 0 [expr {$start - 1}]] {
+        if {[regexp {^\s*\.include\s+(\S+)\s*$} $line -> path]} {
+            set line ".include [file normalize [file join [file dirname $file] $path]]"
+        }
+        lappend circuit $line
+    }
+    lappend circuit ".include $netlist" ".include $header"
+    return [list [join $circuit "\n"] [join [lrange $lines [expr {$start + 1}] [expr {$stop - 1}]] "\n"]]
+}
+
 # Settle a circuit by a transient from en low, then run an analysis from that
 # state: the circuit's line "Ven ens 0 ..." is the en source, low until 1 us in
 # the transient and at vin in the analysis, which starts from .nodeset values
-# of every node. Current loads (lines "Il... n+ n- value") rise only at 20 us,
-# once the regulator is up: a current drawn from an output that is not yet
+# of every node. Current loads (lines "Il... n+ n- value") rise at 12 us, once
+# the regulator is up: a current drawn from an output that is not yet
 # regulated pulls it far below ground. Returns the analysis log's text; errors
 # of the measures named in may_fail are let through.
-proc measure::settle_and_run {folder name circuit control may_fail} {
+# The analysis first prints
+# the operating point of node OUTPUT as vout_op_v, which must lie within 1 % of
+# the settled value. Lines between "* twin" and "* twin end" are left out of
+# the transient: they are a copy at the same operating point, whose nodes take
+# the values of the nodes that TWIN pairs with them.
+proc measure::settle_and_run {folder name circuit control may_fail output {twin {}}} {
     set lines [split $circuit "\n"]
     set index [lsearch -regexp $lines {^Ven\s+ens\s+0\s}]
     if {$index < 0} {
         error "no en source (Ven ens 0 ...) in the circuit"
     }
-    set settle [lreplace $lines $index $index "Ven ens 0 dc 0 PWL(0 0 1u 0 1.01u {vdd})"]
-    set settle [join [lmap line $settle {
-        if {[regexp {^(Il\S*)\s+(\S+)\s+(\S+)\s+([^\s()]+)\s*$} $line -> load plus minus value]} {
-            set line "$load $plus $minus dc 0 PWL(0 0 20u 0 21u $value)"
+    set settle {}
+    set inside 0
+    foreach line [lreplace $lines $index $index "Ven ens 0 dc 0 PWL(0 0 1u 0 1.01u {vdd})"] {
+        if {[regexp {^\*\s*twin\s+end\s*$} $line]} {
+            set inside 0
+            continue
         }
-        set line
-    }] "\n"]
+        if {[regexp {^\*\s*twin\y} $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside} continue
+        if {[regexp {^(Il\S*)\s+(\S+)\s+(\S+)\s+([^\s()]+)\s*$} $line -> load plus minus value]} {
+            set line "$load $plus $minus dc 0 PWL(0 0 12u 0 13u $value)"
+        }
+        lappend settle $line
+    }
+    if {$inside} {
+        error "a \"* twin\" block without its \"* twin end\""
+    }
     set analysis [join [lreplace $lines $index $index "Ven ens 0 {vdd}"] "\n"]
 
     set values [file join $folder $name.settled.txt]
     set deck [file join $folder $name.settle.sp]
     set handle [open $deck w]
-    puts $handle "$settle
+    puts $handle "[join $settle \n]
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 20n 50u 49.9u
+save allv
+tran 20n 25u 24.9u
 wrdata $values all
 .endc
 .end"
@@ -299,16 +444,34 @@ wrdata $values all
     set handle [open $values]
     set text [read $handle]
     close $handle
+    file delete $values
+    set nodesets [measure::nodesets $text]
+    set settled ""
+    foreach line $nodesets {
+        if {[regexp "^\\.nodeset v\\([string map {. \\.} $output]\\)=(\\S+)$" $line -> settled]} break
+    }
+    if {$settled eq ""} {
+        error "no settled value of $output"
+    }
 
     set deck [file join $folder $name.sp]
     set handle [open $deck w]
     puts $handle "$analysis
 * the settled state of the transient
-[join [measure::nodesets $text] \n]
+[join [measure::twin_nodesets $nodesets $twin] \n]
 .control
+set num_threads=1
+op
+let settle_output = v($output)
+echo vout_op_v = \$&settle_output
 $control
 .endc
 .end"
     close $handle
-    return [measure::run_ngspice $folder $deck $may_fail]
+    set text [measure::run_ngspice $folder $deck $may_fail]
+    set op [measure::figure [measure::figures $text] vout_op_v]
+    if {abs($op - $settled) > 0.01*abs($settled) + 1e-3} {
+        error "the operating point puts $output at $op V, not at the settled $settled V"
+    }
+    return $text
 }
