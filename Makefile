@@ -7,9 +7,9 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT ?= /opt/pdk
 CONFIGS := signoff/boblet_bias.toml signoff/boblet_ota.toml signoff/boblet_diff.toml signoff/boblet.toml
 LAYOUTS := boblet_bias boblet_ota boblet_diff
-UNITS := tests/measure.test tests/soa.test tests/rules.test
+UNITS := $(wildcard tests/*.test)
 
-.PHONY: all whole test unit layout rules signoff pending divider soa crossings clean
+.PHONY: all whole test unit layout rules signoff pending times divider soa crossings plots clean
 
 # the whole circuit at the typical corner, printing its figures
 all: whole
@@ -51,6 +51,14 @@ signoff: layout
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# each bench's runs and seconds in the last sign-off, from its run folders
+times:
+	$(TCLSH) benches/times.tcl build/signoff/boblet
+
+# each bench's runs and seconds in the last sign-off, from its run folders
+times:
+	$(TCLSH) benches/times.tcl build/signoff/boblet
 
 # retype the divider netlist from its generator
 divider:
