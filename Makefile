@@ -18,7 +18,7 @@ whole: layout
 	$(SIGNOFF) sim signoff/boblet.toml whole --corner tt
 
 # unit tests, the drawn blocks and their rule script, then the sign-off of every configuration
-test: unit layout rules signoff pending
+test: unit layout rules signoff times pending
 	@echo "make test: $$(cat build/unit.passed) passed, $$(cat build/unit.failed) failed"
 
 # every unit test must pass: a failed case fails the target
@@ -51,10 +51,6 @@ signoff: layout
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
-
-# each bench's runs and seconds in the last sign-off, from its run folders
-times:
-	$(TCLSH) benches/times.tcl build/signoff/boblet
 
 # each bench's runs and seconds in the last sign-off, from its run folders
 times:
