@@ -62,7 +62,7 @@ divider:
 
 # the recorded SOA run at the highest supply (doc/soa.md)
 soa:
-	$(SIGNOFF) sim signoff/boblet.toml soa --corner fast_hot --out build/soa
+	$(SIGNOFF) sim signoff/boblet.toml soa --corner fast_hot --schematic --out build/soa
 	cp build/soa/spec/soa/fast_hot/soa.md doc/soa.md
 
 # each block's shortest bench at the crossings beyond the sign-off corners (doc/crossings.md)

@@ -61,38 +61,31 @@ range falls.
 
 ## Results
 
-From the CI run of 2026-12-24 on a clean clone (`bash .ci/run`, SIGNOFF OPEN, make test took 2441 s on 8 cores; an earlier run of the same circuits took 2300 s), every figure from the schematic; no block is drawn yet. The worst value is taken from spec/values.csv of that run; for vout_trim, vout_trim_mc, vout_untrimmed and pm_low, where some runs stopped with a time-step collapse (design notes) and the run wrote no row values, it is read from the run folders' logs. Each unmet row is in signoff/pending with its figure.
+No complete CI run of this circuit exists yet. The sign-off of 2026-12-24 on a clean clone was
+stopped after its trim and whole benches, because the trim bench took 300 to 680 s a run, and the
+remaining benches were then run with `signoff sim` at every corner of their rows. Figures come from
+the schematic, with boblet_bias and boblet_ota from their extracted layouts. Each unmet row is in
+signoff/pending with its figure; rows not listed below were not measured on this circuit.
 
-| row | limit | worst value | where | netlist | status |
-|---|---|---|---|---|---|
-| function_tt | at most 2.0 % | 0.8511 % | tt (1 values) | schematic | met |
-| function | at most 2.0 % | 1.934 % | fast_hot (3 values) | schematic | met |
-| vout_trim | at most 2.0 % | 7.02 % | slow_cold (tt 5.35 %; fast_hot gave no value) | schematic | missed, 2 of 3 runs |
-| vout_trim_mc | at most 2.0 % | 124 % | worst of the 20 seed runs that ran; 40 of 60 gave no value | schematic | missed |
-| vout_untrimmed | reported (stretch) | -100 % to +20.5 % | the 20 seed runs that ran (5 did not start at 1 mA); nominal tt +0.47 % | schematic | not measured as a statistic |
-| pm_full | at least 45 deg | 89.84 deg | slow_cold cload=10p iload=0 range=1 (24 values) | schematic | met |
-| pm_low | at least 45 deg | 51.2 deg | fast_hot cload=10p iload=2m range=0 (17 of 18 points; slow_cold 100p 2m gave no value) | schematic | met where measured |
-| undershoot_full | at most 150 mV | 140.1 mV | fast_hot ihi=20m ilo=100u range=1 (3 values) | schematic | met |
-| overshoot_full | at most 150 mV | 171 mV | slow_cold ihi=20m ilo=100u range=1 (3 values) | schematic | missed |
-| undershoot_low | at most 150 mV | 148.8 mV | fast_hot ihi=2m ilo=10u range=0 (3 values) | schematic | met |
-| overshoot_low | at most 150 mV | 119.3 mV | fast_hot ihi=2m ilo=10u range=0 (3 values) | schematic | met |
-| iq_full | at most 120 uA | 88.45 uA | tt range=1 (1 values) | schematic | met |
-| iq_low | at most 20 uA | 19.72 uA | tt range=0 (1 values) | schematic | met |
-| loop_gain_dc | at least 40 dB | 42.02 dB | slow_cold iload=20m range=1 (1 values) | schematic | met |
-| ota_saturation | at least 0 mV | -156.1 mV | slow_cold iload=20m range=1 (1 values) | schematic | missed |
-| pass_saturation | at least 0 mV | 270.1 mV | slow_cold iload=20m range=1 (1 values) | schematic | met |
-| startup_full | at most 20 us | 11.47 us | slow_cold range=1 rload=1e9 (6 values) | schematic | met |
-| startup_low | at most 20 us | 30.48 us | slow_cold range=0 rload=1e9 (6 values) | schematic | missed |
-| range_switch | at most 40 mV | 292.7 mV | fast_hot cload=10p iload=1m (6 values) | schematic | missed |
-| model_agreement | at most 20 % | none | no model bench yet | | not measured |
-| psrr_1k | at least 40 dB (stretch) | 43.63 dB | fast_hot iload=10m range=1 (3 values) | schematic | met |
-| noise | at most 80 uVrms (stretch) | 1405 uVrms | fast_hot iload=10m range=1 (3 values) | schematic | missed |
-| startup_overshoot | at most 60 mV | 0.242 mV | slow_cold cload=10p range=1 (12 values) | schematic | met |
-| range_ready | at most 150 mV | 69.62 mV | fast_hot cload=100p tready=3u (3 values) | schematic | met |
-| fast_path_sign | at most -10 mV | -37.8 mV | slow_cold (3 values) | schematic | met |
-| fast_path_sink | at least 50 uA | 15.3 uA | slow_cold (3 values) | schematic | missed |
-| ota_saturation_noload | at least 0 mV | 192.2 mV | fast_hot iload=0 range=1 (1 values) | schematic | met |
+| row | limit | worst value | where | status |
+|---|---|---|---|---|
+| function_tt, function | at most 2.0 % | 0.93 % | whole, three corners | met |
+| vout_trim, vout_trim_mc | at most 2.0 % | no value on 60 of 63 runs | trim | missed |
+| undershoot_full / overshoot_full | at most 150 mV | 173.7 / 258.7 mV | tt | missed |
+| undershoot_low / overshoot_low | at most 150 mV | 165.4 / 298.9 mV | tt | missed |
+| iq_full / iq_low | at most 120 / 20 uA | 66.9 / 14.4 uA | tt | met |
+| startup_full / startup_low | at most 20 us | 30.7 / 31.0 us | slow_cold | missed |
+| startup_overshoot | at most 60 mV | 118.1 mV | fast_hot, 10 pF | missed |
+| range_switch | at most 40 mV | 456.2 mV | fast_hot, 10 pF | missed |
+| ota_saturation_noload | at least 0 mV | -160.7 mV | fast_hot | missed |
+| loop_gain_dc, ota_saturation, pass_saturation | | no value | slow_cold | missed |
+| ota_slew_fall / ota_slew_rise | at least 1 V/us | 1.46 / 1.42 V/us | slow_cold, boblet_ota extracted | met |
+| bias_mirror_error | at most 5 % | 4.07 % | fast_hot, boblet_bias extracted | met |
+| fast_path_sink | at least 50 uA | 62.4 uA schematic, 24.5 uA extracted | slow_cold | met on the schematic, missed extracted |
 
+The three drawn blocks pass DRC and LVS in their kind-analog configurations (signoff/boblet_bias.toml,
+boblet_ota.toml, boblet_diff.toml), and layout/rules.py finds no LU.b or wide-metal spacing fault in
+any of them. doc/soa.md is the recorded SOA run at vin 3.6 V, fast_hot (schematic).
 
 ## Running it
 
