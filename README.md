@@ -79,7 +79,7 @@ signoff/pending with its figure; rows not listed below were not measured on this
 | range_switch | at most 40 mV | 456.2 mV | fast_hot, 10 pF | missed |
 | ota_saturation_noload | at least 0 mV | -160.7 mV | fast_hot | missed |
 | loop_gain_dc, ota_saturation, pass_saturation | | no value | slow_cold | missed |
-| ota_slew_fall / ota_slew_rise | at least 1 V/us | 1.46 / 1.42 V/us | slow_cold, boblet_ota extracted | met |
+| ota_slew_fall / ota_slew_rise | at least 1 V/us | 1.46 / 1.42 V/us (schematic); met extracted in signoff/boblet_ota.toml | slow_cold | met |
 | bias_mirror_error | at most 5 % | 4.07 % | fast_hot, boblet_bias extracted | met |
 | fast_path_sink | at least 50 uA | 62.4 uA schematic, 24.5 uA extracted | slow_cold | met on the schematic, missed extracted |
 
