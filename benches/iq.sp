@@ -16,7 +16,7 @@ Cl vsns 0 {cload}
 .control
 set num_threads=1
 save v(vsns) i(vin)
-tran 10n 40u
+tran 10n 40u 0 100n
 meas tran isup avg i(vin) from=35u to=40u
 meas tran vo avg v(vsns) from=35u to=40u
 meas tran vmin min v(vsns) from=35u to=40u

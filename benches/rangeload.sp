@@ -18,7 +18,7 @@ Il vsns 0 PWL(0 0 20u 0 21u {iload} {40u+tready} {iload} {41u+tready} {ihi})
 
 .control
 set num_threads=1
-tran 2n 55u
+tran 2n 55u 0 20n
 meas tran vbefore avg v(vsns) from=35u to=40u
 meas tran vmin min v(vsns) from=40u to=55u
 let under = (vbefore - vmin)*1000

@@ -20,7 +20,7 @@ set twin {xa xb pda pdb vsa vsb ibias ibiasb}
 puts "stab: loop gain from the state 25 us after power-up"
 if {[catch {
     lassign [measure::deck_parts $deck $env(SIGNOFF_NETLIST) $env(SIGNOFF_HEADER)] circuit control
-    append control "\nwrdata $loop tm tp"
+    append control "\nset wr_vecnames\nset wr_singlescale\nwrdata $loop tm tp"
     set log [measure::settle_and_run $folder stab $circuit $control {} vsa $twin]
     set vout [measure::figure [measure::figures $log] vout_op_v]
     set handle [open $loop]

@@ -19,7 +19,7 @@ Il vsns 0 PWL(0 0 20u 0 21u {ilo} 35u {ilo} 36u {ihi} 45u {ihi} 46u {ilo})
 .control
 set num_threads=1
 save v(vsns)
-tran 2n 55u
+tran 2n 55u 0 20n
 meas tran vlo avg v(vsns) from=31u to=35u
 meas tran minlo min v(vsns) from=31u to=35u
 meas tran maxlo max v(vsns) from=31u to=35u

@@ -16,7 +16,7 @@ Il vsns 0 PWL(0 0 30u 0 31u 1m 50u 1m 51u 20m 70u 20m 71u 0.1m)
 
 .control
 set num_threads=1
-tran 10n 90u
+tran 10n 90u 0 200n
 meas tran v1 avg v(vsns) from=27u to=30u
 meas tran v2 avg v(vsns) from=47u to=50u
 meas tran v3 avg v(vsns) from=67u to=70u

@@ -323,3 +323,42 @@ set failed $::tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch
 exit [expr {$failed > 0}]
+
+# levels as PWL sources
+test pwl-1 {each event holds the last level, then moves in one edge} {
+    measure::pwl 0 {{1e-6 1} {3e-6 0.5}} 1e-8
+} {PWL(0 0 1e-06 0 1.001e-06 1 3e-06 1 3.01e-06 0.5)}
+
+test pwl-2 {no events: a flat level} {
+    measure::pwl 3.3 {} 1e-8
+} {PWL(0 3.3)}
+
+test pwl-3 {events out of order fail} -body {
+    measure::pwl 0 {{3e-6 1} {1e-6 0}} 1e-8
+} -returnCodes error -match glob -result {event at 1e-6 comes before*}
+
+test pwl-4 {a garbled event fails} -body {
+    measure::pwl 0 {{1e-6}} 1e-8
+} -returnCodes error -match glob -result {garbled event*}
+
+# plateau level and drift
+set ramp {{0 1.0} {1e-6 1.1} {2e-6 1.2} {4e-6 1.2}}
+test plateau-1 {level and drift of a settled end, interpolated} {
+    rounded [measure::plateau $ramp 3e-6 1e-6]
+} {1.2 0}
+
+test plateau-2 {a rising waveform drifts up by the change over the span} {
+    rounded [measure::plateau $ramp 1.5e-6 1e-6]
+} {1.15 0.1}
+
+test plateau-3 {a falling waveform drifts down: the sign is kept} {
+    rounded [measure::plateau {{0 1.2} {2e-6 1.0}} 2e-6 1e-6]
+} {1 -0.1}
+
+test plateau-4 {a span that starts before the waveform fails} -body {
+    measure::plateau $ramp 0.5e-6 1e-6
+} -returnCodes error -match glob -result {the waveform does not reach*}
+
+test plateau-5 {a garbled row fails} -body {
+    measure::plateau {{0 1.0} {1e-6 x}} 1e-6 0.5e-6
+} -returnCodes error -match glob -result {garbled row*}

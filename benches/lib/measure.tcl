@@ -435,7 +435,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save allv
-tran 20n 25u 24.9u
+tran 20n 25u 24.9u 0.5u
 wrdata $values all
 .endc
 .end"
@@ -474,4 +474,69 @@ $control
         error "the operating point puts $output at $op V, not at the settled $settled V"
     }
     return $text
+}
+
+# A PWL source text for a level that starts at INITIAL and moves to each
+# {time value} of EVENTS in turn, in EDGE seconds; events must be in time order
+# and at least EDGE apart
+proc measure::pwl {initial events edge} {
+    if {![measure::is_number $initial] || ![measure::is_number $edge] || $edge <= 0} {
+        error "a level needs a numeric start and a positive edge"
+    }
+    set points [list 0 [format %.9g $initial]]
+    set last -1.0
+    set level $initial
+    foreach event $events {
+        if {[llength $event] != 2} {
+            error "garbled event '$event'"
+        }
+        lassign $event time value
+        if {![measure::is_number $time] || ![measure::is_number $value]} {
+            error "garbled event '$event'"
+        }
+        if {$time < $last + $edge || $time <= 0} {
+            error "event at $time comes before the last edge has ended"
+        }
+        lappend points [format %.9g $time] [format %.9g $level] [format %.9g [expr {$time + $edge}]] [format %.9g $value]
+        set level $value
+        set last $time
+    }
+    return "PWL([join $points { }])"
+}
+
+# The level of a settling waveform at time AT and its drift, the change over
+# the SPAN before it: {value drift}; ROWS are {time value} pairs in time order,
+# read by linear interpolation, and AT - SPAN must lie inside them
+proc measure::plateau {rows at span} {
+    if {$span <= 0} {
+        error "the drift span must be positive"
+    }
+    set values {}
+    foreach point [list [expr {$at - $span}] $at] {
+        set found ""
+        set previous ""
+        foreach row $rows {
+            lassign $row time value
+            if {![measure::is_number $time] || ![measure::is_number $value]} {
+                error "garbled row '$row'"
+            }
+            if {$previous ne ""} {
+                lassign $previous t0 v0
+                if {$time < $t0} {
+                    error "rows out of time order at $time"
+                }
+                if {$point >= $t0 && $point <= $time} {
+                    set found [expr {$time > $t0 ? $v0 + ($value - $v0)*($point - $t0)/($time - $t0) : $value}]
+                    break
+                }
+            }
+            set previous $row
+        }
+        if {$found eq ""} {
+            error "the waveform does not reach [format %.4g $point] s"
+        }
+        lappend values $found
+    }
+    lassign $values before level
+    return [list $level [expr {$level - $before}]]
 }
