@@ -25,7 +25,7 @@ set name [file rootname [file tail $deck]]
 set may_fail [lmap measure [lrange $argv 2 end] {string tolower $measure}]
 
 # run from the settled state
-puts "settled: $name from the state 25 us after power-up"
+puts "settled: $name from the state 40 us after power-up"
 if {[catch {
     lassign [measure::deck_parts $deck $env(SIGNOFF_NETLIST) $env(SIGNOFF_HEADER)] circuit control
     measure::settle_and_run $env(SIGNOFF_DIR) $name $circuit $control $may_fail $output

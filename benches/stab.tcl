@@ -17,7 +17,7 @@ set loop [file join $folder stab.loop.txt]
 set twin {xa xb pda pdb vsa vsb ibias ibiasb}
 
 # sweep the loop gain from the settled state
-puts "stab: loop gain from the state 25 us after power-up"
+puts "stab: loop gain from the state 40 us after power-up"
 if {[catch {
     lassign [measure::deck_parts $deck $env(SIGNOFF_NETLIST) $env(SIGNOFF_HEADER)] circuit control
     append control "\nset wr_vecnames\nset wr_singlescale\nwrdata $loop tm tp"

@@ -12,114 +12,152 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set root [file normalize [file join [file dirname [info script]] ..]]
 set folder $env(SIGNOFF_DIR)
 set target 1.2
-set temps {-40 27 85}
+set edge 10e-9
+# a held level is read 0.5 us before the end of its plateau, and must have
+# moved less than 0.05 % over the 5 us before that. The plateaus are long: a
+# quiet stretch costs the transient few time points, an edge many.
+set span 5e-6
+set drift_limit_pct 0.05
 
-# Every judged point is an operating point, reached by DC sweeps from a
-# settled state: an operating point with en high does not converge from
-# scratch in this circuit, nor from a state far from its own. The held walk is
-# one swept source, vpath, along which vin, the load and the code move:
-#   0 the settled state (code 0, 3.3 V, 1 mA), 0.2 the held code, 0.4 vin
-#   3.6 V, 1 the branch's load, 4 vin 1.8 V.
-# Every point from 1 on is judged, so vin is judged over its whole range.
-# vin only falls once the load is set: a sweep that raises vin from dropout at
-# 20 mA loses its state. Each pwl() ends on a flat point past the sweep, since
-# ngspice carries its last slope on beyond the last point.
-set branches {1 {0 0.02} 0 {0.002 0}}
-set full_at 14e-6
-set low_at 21e-6
+# Every figure comes from transients. A DC operating point of this circuit
+# with en high does not converge, not even from the nodesets of its settled
+# state (the servo's integrator and the two Schmitt triggers), so each point
+# is a plateau of a transient, read once it has settled.
+#   settle: at each temperature, enabled at 3.3 V, 1 mA, full range and code
+#     0; the state at 60 us is kept, then the low range, whose state is kept
+#     120 us after the switch. A deck that starts from the state of another
+#     temperature rings for tens of us (ff at -40 C).
+#   search: from the kept full-range state, one deck a code, the code applied
+#     at once. The code that cancels the untrimmed error is tried with its two
+#     neighbours, and the search goes on until both neighbours of the best
+#     have been tried, so with monotonic taps the pick is the code nearest
+#     1.200 V.
+#     (div_blk judges the steps of all 16 taps.)
+#   hold: for each of 27, -40 and 85 C and each range, a deck started from the
+#     kept state of that temperature and range, the picked code applied at
+#     once; vin and load then walk the corners of the specification's box.
+# Vout is monotonic in vin and in the load, so the corners of the box bound it.
+# Every deck after the first starts from .ic on every node. The settling
+# decks pass the Schmitt triggers of enable and range, where the timestep
+# often collapses ("trouble with node vref"), so they run at the sign-off's
+# reltol 1e-4 with steps of up to 1 us, and again with the other method where
+# one collapses: gear gets through more enable edges, trap more range edges.
+# The search and held decks pass no Schmitt trigger. They take trapezoidal
+# steps of up to 2 us at reltol 1e-3, which moves the levels by under
+# 0.005 % against 1e-4 (27 C, tt) for a quarter of the time points, and run
+# again at 1e-4 where the timestep collapses.
+set full_at 60e-6
+set low_at 120e-6
+set search_end 30e-6
 
-# the circuit, with its en and range sources left to each deck; the load runs
-# out of compliance below 0.2 V, as a core does, so a regulator that drops out
-# pulls it no further
-proc circuit {} {
-    global root
-    set functions [list ".func twos(k) {k + 16*u(-k - 0.5)}"]
-    foreach bit {0 1 2 3} {
-        set weight [expr {1 << $bit}]
-        lappend functions ".func bit$bit\(t) {floor((t + 0.5)/$weight) - 2*floor((t + 0.5)/[expr {2*$weight}])}"
-        lappend functions ".func smooth$bit\(c) {bit$bit\(twos(floor(c))) + (c - floor(c))*(bit$bit\(twos(floor(c) + 1)) - bit$bit\(twos(floor(c))))}"
+# hold walks: the corners of the box in the order walked, {vin load label}.
+# The code changes first, then each corner is reached by
+# a 50 us ramp of vin or the load and read at the end of its plateau. A
+# faster ramp disturbs Vout by tens of mV (a 10 us ramp of vin at 20 mA pulls
+# it 70 mV down), which the slow loop then takes 40 us to settle, while a
+# slow ramp costs the transient few time points.
+set walks {
+    1 {
+        {3.6 20e-3 "full range, 20 mA, vin 3.6 V"}
+        {1.8 20e-3 "full range, 20 mA, vin 1.8 V"}
+        {1.8 0     "full range, 0 mA, vin 1.8 V"}
+        {3.6 0     "full range, 0 mA, vin 3.6 V"}
     }
-    return "[join $functions \n]
-.include $root/ip/boblet_ldo.spice
-Vpath path 0 dc 0
-Bvin vin 0 V = pwl(V(path), 0,3.3, 0.2,3.3, 0.4,3.6, 1,3.6, 4,1.8, 5,1.8)
+    0 {
+        {3.6 2e-3  "low range, 2 mA, vin 3.6 V"}
+        {1.8 2e-3  "low range, 2 mA, vin 1.8 V"}
+        {1.8 0     "low range, 0 mA, vin 1.8 V"}
+        {3.6 0     "low range, 0 mA, vin 3.6 V"}
+    }
+}
+set ramp 50e-6
+# first plateau, and each later plateau after its ramp, by range
+set first_plateau {1 20e-6 0 30e-6}
+set plateau {1 30e-6 0 80e-6}
+
+# the bits of a two's complement code k as levels 0 or 1, trim3 first
+proc bits {k} {
+    set word [expr {$k & 15}]
+    lmap bit {3 2 1 0} {expr {($word >> $bit) & 1}}
+}
+
+# the circuit around the regulator: every pin source is a level set by a PWL
+# source in 0/1 (or A for the load) and scaled to vin, as the chip's logic
+# would drive it; the load runs out of compliance below 0.2 V, as a core does
+proc circuit {vin enable range load code} {
+    global root
+    return ".include $root/ip/boblet_ldo.spice
+Vvin vin 0 $vin
 .include $root/benches/reference.inc
-Vcode codesweep 0 dc 0
-Vheld held 0 dc 0
-Bcode code 0 V = V(codesweep) + V(held)*pwl(V(path), 0,0, 0.2,1, 5,1)
-Bt3 t3s 0 V = V(vin)*smooth3(V(code))
-Bt2 t2s 0 V = V(vin)*smooth2(V(code))
-Bt1 t1s 0 V = V(vin)*smooth1(V(code))
-Bt0 t0s 0 V = V(vin)*smooth0(V(code))
+Vb3 b3 0 [lindex $code 0]
+Vb2 b2 0 [lindex $code 1]
+Vb1 b1 0 [lindex $code 2]
+Vb0 b0 0 [lindex $code 3]
+Bt3 t3s 0 V = V(vin)*V(b3)
+Bt2 t2s 0 V = V(vin)*V(b2)
+Bt1 t1s 0 V = V(vin)*V(b1)
+Bt0 t0s 0 V = V(vin)*V(b0)
 Rt3 t3s trim3 1k
 Rt2 t2s trim2 1k
 Rt1 t1s trim1 1k
 Rt0 t0s trim0 1k
+Vrangeset rangeset 0 $range
 Brange rgs 0 V = V(vin)*V(rangeset)
 Rrg rgs range 1k
+Venset enset 0 $enable
 Ben ens 0 V = V(vin)*V(enset)
 Ren ens en 1k
 Xdut vin 0 vout vsns vref ibias en range trim3 trim2 trim1 trim0 boblet_ldo
 Vsns vout vsns 0
 Cl vsns 0 100p
-Vbranch branch 0 dc 1m
-Bloadset loadset 0 V = 1m + (V(branch) - 1m)*pwl(V(path), 0,0, 0.4,0, 1,1, 5,1)
+Vloadset loadset 0 $load
 Bload vsns 0 I = V(loadset)*min(1, max(0, V(vsns)/0.2))"
 }
 
-# Write and run one deck; returns the lines by which ngspice said that an
-# operating point needed its fallbacks, or that the sweep could not go on.
-proc simulate {name sources nodesets control} {
+# Write and run one deck at TEMP with each {method reltol} of TRIES in turn
+# until its timestep no longer collapses; an error if ngspice fails or says
+# it did
+proc simulate {name temp circuit extra control {tries {{trap 1e-3} {trap 1e-4} {gear 1e-4}}}} {
     global env folder
     set file [file join $folder $name.sp]
-    set handle [open $file w]
-    puts $handle "BOBLET trim $name
-[circuit]
-[join $sources \n]
+    foreach try $tries {
+        lassign $try method reltol
+        set handle [open $file w]
+        puts $handle "BOBLET trim $name
+$circuit
 .include $env(SIGNOFF_NETLIST)
 .include $env(SIGNOFF_HEADER)
-[join $nodesets \n]
+[join $extra \n]
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+option temp=$temp method=$method reltol=$reltol
 [join $control \n]
 .endc
 .end"
-    close $handle
-    if {[catch {measure::run_ngspice $folder $file} text]} {
-        set log ""
-        foreach part {log err} {
-            if {![catch {open [file join $folder $name.$part]} handle]} {
-                append log [read $handle]
-                close $handle
-            }
+        close $handle
+        if {![catch {measure::run_ngspice $folder $file} message]} {
+            return
         }
-        if {[regexp {DC: +Timestep too small[^\n]*} $log line]} {
-            return [list $line]
+        if {$try eq [lindex $tries end] || ![regexp -nocase {timestep too small} [read_log $name]]} {
+            error $message
         }
-        error $text
+        puts "trim: $name collapsed its timestep with $method at reltol $reltol, run again"
     }
-    if {[regexp {Nodeset on non-existent node[^\n]*} $text line]} {
-        error "$name: $line"
-    }
-    return [measure::fallbacks $text]
 }
 
-# Run a DC deck with each step of STEPS in turn until no operating point
-# needs ngspice's fallbacks; COMMAND, given a step, returns the control lines.
-# Gmin and source stepping are left out and the transient operating point is
-# cut to 10 ns: where the sweep meets a fold of the DC characteristic they
-# take minutes, and what they find need not be the state the sweep followed.
-proc sweep {name sources nodesets steps command} {
-    foreach step $steps {
-        set fallbacks [simulate $name $sources $nodesets [list "optran 1 0 0 10n 10n 0" {*}[{*}$command $step]]]
-        if {![llength $fallbacks]} {
-            return $step
+# the error lines of a deck's last run
+proc read_log {name} {
+    global folder
+    set text ""
+    foreach part {log err} {
+        if {![catch {open [file join $folder $name.$part]} handle]} {
+            append text [read $handle]
+            close $handle
         }
-        puts "trim: $name at step $step: [lindex $fallbacks 0]"
     }
-    error "$name: every sweep lost its state ([lindex $fallbacks 0])"
+    return $text
 }
 
 # a file that a deck wrote, read and removed
@@ -138,137 +176,139 @@ proc fail {message} {
     exit 1
 }
 
-# Settle at 27 C, 3.3 V, 1 mA and code 0: enabled at 1 us in the full range,
-# low range from 14.5 us, both pins moving in 10 ns as from the controller.
-puts "trim: settling at 27 C, full range to [expr {$full_at*1e6}] us, low range to [expr {$low_at*1e6}] us"
-set sources {"Venset enset 0 PWL(0 0 1u 0 1.01u 1)" "Vrange rangeset 0 PWL(0 1 14.5u 1 14.51u 0)"}
-set control [list "option temp=27" "save allv" "tran 0.5u 21u 13u 20n" "linearize" "wrdata [file join $folder settled.txt] all"]
-if {[catch {
-    set fallbacks [simulate settle $sources {} $control]
-    if {[llength $fallbacks]} {
-        error "settle: [lindex $fallbacks 0]"
+# a plateau's level, with its drift judged
+proc level {rows at label} {
+    global span drift_limit_pct target drifts
+    lassign [measure::plateau $rows $at $span] vout drift
+    set drift_pct [expr {abs($drift)/$target*100.0}]
+    lappend drifts $drift_pct
+    if {$drift_pct > $drift_limit_pct} {
+        fail "$label: Vout ([format %.4f $vout] V) still moved [format %.3f $drift_pct] % in the last [expr {$span*1e6}] us of its plateau"
     }
-    set text [written settled.txt]
-    set states [dict create full [measure::nodesets $text $full_at] low [measure::nodesets $text $low_at]]
-    set rows [measure::column $text vsns]
-    set settled [dict create full [measure::at_points $rows $full_at] low [measure::at_points $rows $low_at]]
-} message]} {
-    fail $message
+    return $vout
 }
+set drifts {}
 
-proc search_control {step} {
-    global folder
-    list "option temp=27" \
-        "dc vcode 0 7 $step" "wrdata [file join $folder up.txt] v(vsns)" \
-        "dc vcode 0 -8 -$step" "wrdata [file join $folder down.txt] v(vsns)"
-}
-
-# A regulator that has not come within 10 % of its output has no operating
-# point near its state to sweep from, so it is judged as it stands.
-set vout [dict get $settled full]
-set error [expr {($vout/$target - 1.0)*100.0}]
-if {abs($error) > 10.0} {
-    puts "trim: not started [expr {$full_at*1e6}] us after enable ([format %.4f $vout] V), judged as it stands"
-    puts "code = 0"
-    puts "vout_error_pct = [expr {abs($error)}]"
-    puts "untrimmed_error_pct = $error"
-    exit 0
-}
-
-# search codes -8..7 from the full-range state
-puts "trim: search over 16 codes at 27 C, 3.3 V, 1 mA, full range"
-set codes {-8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7}
-if {[catch {
-    sweep search {"Venset enset 0 dc 1" "Vrange rangeset 0 dc 1"} [dict get $states full] {0.25 0.05} search_control
-    set rows [concat [measure::column [written up.txt] v(vsns)] [measure::column [written down.txt] v(vsns)]]
-    set outputs [dict create]
-    foreach k $codes vout [measure::at_points $rows $codes] {
-        dict set outputs $k $vout
+# --- settle
+# two decks a temperature, so that a deck run again for a collapsed timestep
+# repeats one event only: enable into the full range, then from its state the
+# switch to the low range. Returns the code 0 level of the full range.
+proc settle {temp} {
+    global full_at low_at edge folder states
+    puts "trim: settling at $temp C, 3.3 V, 1 mA and code 0, full range for [expr {$full_at*1e6}] us, then low range for [expr {$low_at*1e6}] us"
+    set steps [list \
+        start [circuit 3.3 [measure::pwl 0 {{1e-6 1}} $edge] "dc 1" "dc 1m" {"dc 0" "dc 0" "dc 0" "dc 0"}] $full_at {} 1 "full range" \
+            {{gear 1e-4} {trap 1e-4}} \
+        low [circuit 3.3 "dc 1" [measure::pwl 1 {{0.1e-6 0}} $edge] "dc 1m" {"dc 0" "dc 0" "dc 0" "dc 0"}] $low_at ics 0 "low range" \
+            {{trap 1e-4} {gear 1e-4}}]
+    foreach {part circuit end from range label tries} $steps {
+        set name $part[string map {- m} $temp]
+        set extra [expr {$from eq "" ? {} : [concat [list "* the state kept in the full range"] [dict get $states $temp.1]]}]
+        set control [list "save allv" "tran 0.5u [format %g $end] 0 1u" "linearize" "wrdata [file join $folder $name.txt] all"]
+        if {[catch {
+            simulate $name $temp $circuit $extra $control $tries
+            set text [written $name.txt]
+            dict set states $temp.$range [lmap line [measure::nodesets $text $end] {string map {.nodeset .ic} $line}]
+            set vout [level [measure::column $text vsns] [expr {$end - 0.5e-6}] "$temp C, code 0, $label"]
+            if {$range} {
+                set full $vout
+            }
+        } message]} {
+            fail $message
+        }
     }
-} message]} {
-    fail $message
+    return $full
 }
-lassign [measure::pick_code $outputs $target] code trimmed_error
-puts "trim: code $code picked"
-
-# the control lines of one hold deck; at 27 C the temperature steps scale
-# with the path's step
-proc hold_control {range temp state step} {
-    global branches code folder
-    set control [list "option temp=$temp" "alter vheld = $code"]
-    foreach load [dict get $branches $range] {
-        lappend control "alter vbranch = $load" "dc vpath 0 4 $step" "wrdata [file join $folder $state.$load.txt] v(vsns)"
-    }
-    if {$temp == 27} {
-        lappend control "alter vheld = 0" "alter vbranch = 1m" \
-            "dc temp 27 -40 -[expr {$step*335}]" "wrdata [file join $folder cold.txt] all" \
-            "dc temp 27 85 [expr {$step*290}]" "wrdata [file join $folder hot.txt] all"
-    }
-    return $control
+set states [dict create]
+set untrimmed [settle 27]
+# a regulator that has not started has no code to pick
+if {abs($untrimmed/$target - 1.0) > 0.1} {
+    fail "Vout is [format %.4f $untrimmed] V [expr {$full_at*1e6}] us after enable at 27 C: the regulator has not started"
 }
 
-# Hold the code on each branch of one range at one temperature, from the
-# state of that range and temperature. At 27 C the deck then carries the state
-# to -40 and 85 C in small steps for the decks that follow: a DC sweep that
-# jumps in temperature, or an operating point far from its nodesets, loses it.
-proc hold {range temp} {
-    global branches code folder held where states settled target gaps
-    set state [expr {$range ? "full" : "low"}][expr {$temp == 27 ? "" : $temp}]
+# --- search
+proc try_code {k} {
+    global states edge search_end folder outputs
+    if {[dict exists $outputs $k]} return
+    set sources [lmap bit [bits $k] {measure::pwl 0 [list [list 0.1e-6 $bit]] $edge}]
+    set circuit [circuit 3.3 "dc 1" "dc 1" "dc 1m" $sources]
+    set name search[string map {- m} $k]
+    set control [list "save v(vsns)" "tran 0.5u [format %g $search_end] 0 2u" \
+        "linearize v(vsns)" "wrdata [file join $folder $name.txt] v(vsns)"]
     if {[catch {
-        sweep hold.$state [list "Venset enset 0 dc 1" "Vrange rangeset 0 dc $range"] [dict get $states $state] {0.02 0.005} \
-            [list hold_control $range $temp $state]
-        foreach load [dict get $branches $range] {
-            set rows [measure::column [written $state.$load.txt] v(vsns)]
-            foreach row $rows {
-                lassign $row point vout
-                if {$point > 1 - 1e-6} {
-                    lappend held $vout
-                    lappend where "$state, [expr {$load*1e3}] mA, vin [format %.2f [expr {3.6 - ($point - 1)*0.6}]] V"
-                }
-            }
-            set start [measure::at_points $rows 0]
-            dict set gaps $state.$load [expr {abs($start - [dict get $settled $state])/$target*100.0}]
-        }
-        if {$temp == 27} {
-            foreach name {cold hot} other {-40 85} {
-                set text [written $name.txt]
-                dict set states $state$other [measure::nodesets $text]
-                dict set settled $state$other [lindex [measure::column $text vsns] end 1]
-            }
-        }
+        simulate $name 27 $circuit [concat [list "* the state kept at code 0"] [dict get $states 27.1]] $control
+        set rows [measure::column [written $name.txt] v(vsns)]
+        dict set outputs $k [level $rows [expr {$search_end - 0.5e-6}] "code $k"]
     } message]} {
         fail $message
     }
 }
+set outputs [dict create 0 $untrimmed]
+set guess [expr {max(-8, min(7, round(-($untrimmed/$target - 1.0)*100.0)))}]
+puts "trim: untrimmed [format %+.3f [expr {($untrimmed/$target - 1.0)*100.0}]] %, trying code $guess and its neighbours"
+foreach k [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] {
+    if {$k >= -8 && $k <= 7} {
+        try_code $k
+    }
+}
+while 1 {
+    lassign [measure::pick_code $outputs $target] code trimmed_error
+    set above [expr {$code + 1}]
+    set below [expr {$code - 1}]
+    if {$above <= 7 && ![dict exists $outputs $above]} {
+        try_code $above
+    } elseif {$below >= -8 && ![dict exists $outputs $below]} {
+        try_code $below
+    } else {
+        break
+    }
+}
+puts "trim: code $code picked ([format %+.3f $trimmed_error] % at the search point, [dict size $outputs] codes tried)"
 
-puts "trim: code held over vin 3.6 to 1.8 V at [join $temps {, }] C, 0 and 20 mA full, 0 and 2 mA low range"
+# --- hold
 set held [list [dict get $outputs $code]]
 set where [list "the search point"]
-set gaps [dict create]
-foreach range {1 0} {
-    hold $range 27
-    hold $range -40
-    hold $range 85
-}
-
-# Each sweep must start in the state its nodesets came from. A state carried
-# to another temperature is a DC solution of the same circuit, so it is met to
-# within the solver's tolerance. At 27 C the transient is still settling, so
-# its gap is printed, and only one past the accuracy row's 2 % fails: such an
-# operating point is not the state the circuit reached.
-set gap 0.0
-dict for {branch value} $gaps {
-    if {[regexp {^(full|low)\.} $branch]} {
-        set gap [expr {max($gap, $value)}]
-        if {$value > 2.0} {
-            fail "the hold at $branch started [format %.3f $value] % away from the settled transient"
+set code_sources [lmap bit [bits $code] {measure::pwl 0 [list [list 0.1e-6 $bit]] $edge}]
+foreach temp {27 -40 85} {
+    if {$temp != 27} {
+        settle $temp
+    }
+    foreach range {1 0} {
+        set walk [dict get $walks $range]
+        set vin_events {}
+        set load_events {}
+        set reads {}
+        set last {3.3 1e-3}
+        set time [dict get $first_plateau $range]
+        foreach corner $walk {
+            lassign $corner vin load
+            if {$vin != [lindex $last 0]} {lappend vin_events [list $time $vin]}
+            if {$load != [lindex $last 1]} {lappend load_events [list $time $load]}
+            set last [list $vin $load]
+            set time [expr {$time + $ramp + [dict get $plateau $range]}]
+            lappend reads $time
         }
-    } elseif {$value > 0.01} {
-        fail "the hold at $branch started [format %.3f $value] % away from the state carried there"
+        set end $time
+        set circuit [circuit [measure::pwl 3.3 $vin_events $ramp] "dc 1" "dc $range" \
+            [measure::pwl 1e-3 $load_events $ramp] $code_sources]
+        set name hold[expr {$range ? "full" : "low"}][string map {- m} $temp]
+        puts "trim: code $code held at $temp C, [expr {$range ? "full" : "low"}] range"
+        set control [list "save v(vsns)" "tran 0.5u [format %g $end] 0 2u" \
+            "linearize v(vsns)" "wrdata [file join $folder $name.txt] v(vsns)"]
+        if {[catch {
+            simulate $name $temp $circuit [concat [list "* the state kept from the search"] [dict get $states $temp.$range]] $control
+            set rows [measure::column [written $name.txt] v(vsns)]
+            foreach corner $walk at $reads {
+                set label "$temp C, [lindex $corner 2]"
+                lappend held [level $rows [expr {$at - 0.5e-6}] $label]
+                lappend where $label
+            }
+        } message]} {
+            fail $message
+        }
     }
 }
 
-lassign [measure::steps_pct $outputs $target -8 7] step_min step_max
 set worst [measure::worst_error_pct $held $target]
 foreach vout $held label $where {
     if {abs($vout/$target - 1.0)*100.0 == $worst} {
@@ -278,8 +318,6 @@ foreach vout $held label $where {
 }
 puts "code = $code"
 puts "vout_error_pct = $worst"
-puts "untrimmed_error_pct = [expr {([dict get $outputs 0]/$target - 1.0)*100.0}]"
+puts "untrimmed_error_pct = [expr {($untrimmed/$target - 1.0)*100.0}]"
 puts "trimmed_at_search_pct = $trimmed_error"
-puts "step_min_pct = $step_min"
-puts "step_max_pct = $step_max"
-puts "settle_gap_pct = $gap"
+puts "settle_drift_pct = [tcl::mathfunc::max {*}$drifts]"

@@ -389,7 +389,8 @@ proc measure::deck_parts {file netlist header} {
 # Settle a circuit by a transient from en low, then run an analysis from that
 # state: the circuit's line "Ven ens 0 ..." is the en source, low until 1 us in
 # the transient and at vin in the analysis, which starts from .nodeset values
-# of every node. Current loads (lines "Il... n+ n- value") rise at 12 us, once
+# of every node, taken 40 us after power-up (start-up takes up to 31 us at
+# slow_cold). Current loads (lines "Il... n+ n- value") rise at 12 us, once
 # the regulator is up: a current drawn from an output that is not yet
 # regulated pulls it far below ground. Returns the analysis log's text; errors
 # of the measures named in may_fail are let through.
@@ -435,7 +436,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save allv
-tran 20n 25u 24.9u 0.5u
+tran 20n 40u 39.9u 0.5u
 wrdata $values all
 .endc
 .end"

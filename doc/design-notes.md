@@ -259,6 +259,24 @@ held walk steps vin through 3.6, 3.0, 2.4 and 1.8 V at each range and load, once
 temperature. Each judged value is the mean of the last 0.5 us of its step. A run takes about
 80 s at tt.
 
+**Trim bench on Revision 2: the DC walk.** A later trim bench walked vin, load, code and
+temperature by DC sweeps from the settled transient state. On the Revision 2 circuit its very
+first point failed ("timestep too small", trouble with node xdut.fb, 60 of 63 runs in the CI run
+of 2026-12-24), because an operating point with the servo's integrator and the two Schmitt
+triggers does not converge even from nodesets, and each run took 300 to 680 s in retries. The
+bench is transients again, at each temperature: start-up into the full range, the switch to
+the low range, a few one-code decks for the search, and a held walk of the box corners in each
+range, every deck after the first started from `.ic` on every node of the kept state. Three
+findings set its form. A deck that starts at one temperature from the state of another rings
+for tens of microseconds (ff at -40 C), so each temperature has its own start-up. A 10 us ramp
+of vin at 20 mA pulls Vout 70 mV down and the slow loop takes 40 us to settle it, so vin and
+the load move in 50 us ramps and each level is read once it has moved less than 0.05 % in 5 us.
+Trap at reltol 1e-3 gets through most decks with a quarter of the time points of 1e-4 and moves
+the levels by under 0.005 % (27 C, tt); where the timestep collapses at an enable or range edge
+the deck runs again at 1e-4. The settling transient of the AC benches was held to 2 ns steps by
+its own short output window (ngspice's default largest step is a fiftieth of that window); it
+now sets its largest step, which took a stab point from 57 to 22 s.
+
 **Operating points that do not converge.** The same failures left some AC operating points with
 Vout pulled negative by the current load (loopgain at slow_cold printed -105 dB). ngspice's
 transient operating point (`optran`) fixed some points and failed at others (most stab points at
