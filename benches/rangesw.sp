@@ -18,7 +18,7 @@ Il vsns 0 PWL(0 0 20u 0 21u {iload})
 .control
 set num_threads=1
 save v(vsns)
-tran 5n 80u 0 20n
+tran 5n 80u 0 50n
 meas tran vbefore avg v(vsns) from=35u to=40u
 meas tran vmin min v(vsns) from=35u to=40u
 meas tran vmax max v(vsns) from=35u to=40u

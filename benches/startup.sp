@@ -16,7 +16,7 @@ Rl vsns 0 {rload}
 
 .control
 set num_threads=1
-tran 10n 50u 0 50n
+tran 10n 50u 0 100n
 meas tran vfin avg v(vsns) from=45u to=50u
 meas tran vpk max v(vsns) from=1u to=50u
 let band = abs(v(vsns) - vfin) - 0.01*vfin

@@ -427,21 +427,36 @@ proc measure::settle_and_run {folder name circuit control may_fail output {twin 
     }
     set analysis [join [lreplace $lines $index $index "Ven ens 0 {vdd}"] "\n"]
 
+    # run the settling transient with the sign-off's gear, and again with
+    # trap where gear's timestep collapses at a Schmitt trigger's edge
     set values [file join $folder $name.settled.txt]
     set deck [file join $folder $name.settle.sp]
-    set handle [open $deck w]
-    puts $handle "[join $settle \n]
+    foreach method {gear trap} {
+        set handle [open $deck w]
+        puts $handle "[join $settle \n]
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+option method=$method
 save allv
 tran 20n 40u 39.9u 0.5u
 wrdata $values all
 .endc
 .end"
-    close $handle
-    measure::run_ngspice $folder $deck
+        close $handle
+        if {![catch {measure::run_ngspice $folder $deck} message]} break
+        set log [file join $folder [file rootname [file tail $deck]].err]
+        set text ""
+        if {![catch {open $log} handle]} {
+            set text [read $handle]
+            close $handle
+        }
+        if {$method eq "trap" || ![regexp -nocase {timestep too small} $text]} {
+            error $message
+        }
+        puts "$name: the settling transient collapsed its timestep with gear, run again with trap"
+    }
     set handle [open $values]
     set text [read $handle]
     close $handle
