@@ -69,7 +69,8 @@ First review
      - Two's-complement code into a binary mux: code -1 lands beside +7.
      - Medium
      - trim3 inverted at the mux's top level.
-     - trim prints step_min_pct and step_max_pct.
+     - div_blk prints step_min_pct and step_max_pct over all 16 codes, judged by the rows
+       trim_step_min and trim_step_max.
    * - R10
      - CI time: trim rows as transients take 1-2 hours.
      - Medium
