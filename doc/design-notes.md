@@ -310,13 +310,14 @@ pg slews slowly after a vin step, and the first trim bench judged its 3 us level
 settled (0.85 V at 1.8 V). Each held level now lasts 8 us, with 2 us vin edges.
 
 **Time step collapse at control edges (open).** In the trim bench, and in some settle transients
-of the AC benches, ngspice stops with "timestep too small" (reported at vref or ibias) about
-0.6 us after en rises, or about 3 us after range falls: the moments when the control block's
-Schmitt triggers and timers switch. Most mismatch seeds of the trim bench fail this way at tt and
-fast_hot. The whole-circuit, step and range benches, which drive en and range with 10 ns edges
-from plain sources, have not shown it. A 2 pF reference-line capacitor, 20 ns maximum steps and
-the project's own tolerance in the settle transients each removed some of the failures, but not
-all; the cause is not found yet. Those runs give no figure, and their rows stay pending.
+of the AC benches, ngspice stops with "timestep too small" (reported at vref or ibias) at the
+moments when the control block's Schmitt triggers and timers switch: about 0.6 us after en
+rises, or about 3 us after range falls. A 2 pF reference-line capacitor, 20 ns maximum steps and
+the project's own tolerance each removed some of the failures, but not all, and the cause in the
+circuit is not found yet. Gear and trap fail on different cases (on Revision 2, gear on more
+range edges, trap on more enable edges at -40 C and at fast_hot), so the trim bench and the AC
+benches' settling transient now run a collapsed deck again with the other method (design notes,
+trim bench on Revision 2). A run whose decks all collapse still gives no figure.
 
 **No start-up at 1 mA on some mismatch seeds.** Five of the 20 mismatch seeds whose trim runs
 completed (CI run, tt and slow_cold, schematic) left Vout near zero through the whole code search
