@@ -18,7 +18,8 @@ set iload [expr {[info exists env(SIGNOFF_ILOAD)] ? $env(SIGNOFF_ILOAD) : "20m"}
 set handle [open $env(SIGNOFF_NETLIST)]
 set netlist [read $handle]
 close $handle
-# Leave out the output boost, every device with its drain or gate on a boost net.
+# Leave out the output boost, every device with its drain, source or gate on a
+# boost net, and the dummies.
 # The boost is idle at every DC point. Its threshold nodes sit at ground inside the
 # dead zone and its mirror diodes carry only leakage, so these devices are out of
 # saturation by design and carry no part of the DC gain, like the source switches.
@@ -28,7 +29,7 @@ set idle 0
 foreach device [measure::subckt_devices $netlist boblet_ota] {
     lassign $device name model nets
     if {[lindex $nets 1] eq "swg"} continue
-    if {[lindex $nets 0] in $boost || [lindex $nets 1] in $boost} {
+    if {![measure::judged_device $nets $boost]} {
         incr idle
         continue
     }
@@ -40,7 +41,7 @@ foreach device [measure::subckt_devices $netlist boblet_pass] {
     if {!$range && [lindex $nets 2] ne "vin"} continue
     lappend probes pass [measure::device_path xa.xpass $name $model]
 }
-puts "loopgain: [expr {[llength $probes]/2}] devices at range $range, $iload, $idle idle boost devices left out"
+puts "loopgain: [expr {[llength $probes]/2}] devices at range $range, $iload, $idle idle boost devices and dummies left out"
 
 # write the deck: two copies for the Tian probe at the pass drains
 set prints {}

@@ -319,15 +319,11 @@ test run-5 {any other failed measure fails} -body {
     stand_in 0 "Error: measure  ugf  when(WHEN) : out of interval" f180
 } -returnCodes error -match glob -result {ngspice failed: *ugf*}
 
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-file delete -force $scratch
-exit [expr {$failed > 0}]
 
 # levels as PWL sources
 test pwl-1 {each event holds the last level, then moves in one edge} {
     measure::pwl 0 {{1e-6 1} {3e-6 0.5}} 1e-8
-} {PWL(0 0 1e-06 0 1.001e-06 1 3e-06 1 3.01e-06 0.5)}
+} {PWL(0 0 1e-06 0 1.01e-06 1 3e-06 1 3.01e-06 0.5)}
 
 test pwl-2 {no events: a flat level} {
     measure::pwl 3.3 {} 1e-8
@@ -362,3 +358,29 @@ test plateau-4 {a span that starts before the waveform fails} -body {
 test plateau-5 {a garbled row fails} -body {
     measure::plateau {{0 1.0} {1e-6 x}} 1e-6 0.5e-6
 } -returnCodes error -match glob -result {garbled row*}
+
+# devices judged for the OTA's saturation margin
+test judged-1 {a signal device counts} {
+    measure::judged_device {out da vss vss} {fall rise}
+} 1
+
+test judged-2 {an idle boost device counts in neither orientation} {
+    list [measure::judged_device {rise da vss vss} {fall rise}] [measure::judged_device {vss da rise vss} {fall rise}]
+} {0 0}
+
+test judged-3 {a device gated by an idle net is left out} {
+    measure::judged_device {out fallgate vss vss} {fall fallgate}
+} 0
+
+test judged-4 {a dummy, drain and source on one net, is left out} {
+    measure::judged_device {vin vin vin vin} {fall}
+} 0
+
+test judged-5 {garbled nets fail} -body {
+    measure::judged_device {out da} {fall}
+} -returnCodes error -match glob -result {garbled nets*}
+
+cleanupTests
+file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
+exit [expr {$failed > 0}]

@@ -556,3 +556,23 @@ proc measure::plateau {rows at span} {
     lassign $values before level
     return [list $level [expr {$level - $before}]]
 }
+
+# Whether a MOS of the OTA counts in its saturation margin: {d g s b} nets.
+# Left out are devices with a drain, source or gate on one of the IDLE nets
+# (an extracted netlist may name either end of the channel as the drain) and
+# dummies, whose drain and source are one net.
+proc measure::judged_device {nets idle} {
+    if {[llength $nets] != 4} {
+        error "garbled nets '$nets'"
+    }
+    lassign $nets drain gate source
+    if {$drain eq $source} {
+        return 0
+    }
+    foreach net [list $drain $gate $source] {
+        if {$net in $idle} {
+            return 0
+        }
+    }
+    return 1
+}

@@ -342,6 +342,14 @@ net (fall, fallturn, fallgate, rise, risegate), as it already left out the sourc
 signal path then reads 140 mV at slow_cold, 20 mA (tail) and 220 mV at fast_hot, no load (output
 source), each `signoff sim`, schematic.
 
+**OTA margin on the extracted OTA.** With boblet_ota extracted, the loopgain bench read -123 mV
+at slow_cold, 20 mA and -161 mV at fast_hot with no load, at an idle boost device. Extraction
+may name either end of a channel as the drain, so a boost device with its source on a boost net
+passed the drain-or-gate test, and the pair's dummies (every terminal on vin) were judged too.
+The test now looks at drain, source and gate, and leaves out devices whose drain and source are
+one net (tests/measure.test). The extracted OTA then reads 131 mV at slow_cold, 20 mA and
+220 mV at fast_hot with no load (`signoff sim`).
+
 ## Layout
 
 **Guard rings that abut.** The first layout of boblet_bias gave every device the generator's
