@@ -41,7 +41,8 @@ set drift_limit_pct 0.05
 # decks pass the Schmitt triggers of enable and range, where the timestep
 # often collapses ("trouble with node vref"), so they run at the sign-off's
 # reltol 1e-4 with steps of up to 1 us, and again with the other method where
-# one collapses: gear gets through more enable edges, trap more range edges.
+# one collapses (gear gets through more enable edges, trap more range edges),
+# and last with gear and steps of up to 0.1 us, as the start-up bench runs.
 # The search and held decks pass no Schmitt trigger. They take trapezoidal
 # steps of up to 2 us at reltol 1e-3, which moves the levels by under
 # 0.005 % against 1e-4 (27 C, tt) for a quarter of the time points, and run
@@ -73,7 +74,7 @@ set walks {
 set ramp 50e-6
 # first plateau, and each later plateau after its ramp, by range
 set first_plateau {1 20e-6 0 30e-6}
-set plateau {1 30e-6 0 80e-6}
+set plateau {1 40e-6 0 80e-6}
 
 # the bits of a two's complement code k as levels 0 or 1, trim3 first
 proc bits {k} {
@@ -114,14 +115,14 @@ Vloadset loadset 0 $load
 Bload vsns 0 I = V(loadset)*min(1, max(0, V(vsns)/0.2))"
 }
 
-# Write and run one deck at TEMP with each {method reltol} of TRIES in turn
-# until its timestep no longer collapses; an error if ngspice fails or says
-# it did
-proc simulate {name temp circuit extra control {tries {{trap 1e-3} {trap 1e-4} {gear 1e-4}}}} {
+# Write and run one deck at TEMP with each {method reltol tmax} of TRIES in
+# turn, TMAX in the control lines standing for the largest step, until its
+# timestep no longer collapses; an error if ngspice fails or says it did
+proc simulate {name temp circuit extra control {tries {{trap 1e-3 2u} {trap 1e-4 2u} {gear 1e-4 2u}}}} {
     global env folder
     set file [file join $folder $name.sp]
     foreach try $tries {
-        lassign $try method reltol
+        lassign $try method reltol tmax
         set handle [open $file w]
         puts $handle "BOBLET trim $name
 $circuit
@@ -133,7 +134,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 option temp=$temp method=$method reltol=$reltol
-[join $control \n]
+[string map [list TMAX $tmax] [join $control \n]]
 .endc
 .end"
         close $handle
@@ -143,7 +144,7 @@ option temp=$temp method=$method reltol=$reltol
         if {$try eq [lindex $tries end] || ![regexp -nocase {timestep too small} [read_log $name]]} {
             error $message
         }
-        puts "trim: $name collapsed its timestep with $method at reltol $reltol, run again"
+        puts "trim: $name collapsed its timestep with $method at reltol $reltol and steps up to $tmax, run again"
     }
 }
 
@@ -198,13 +199,13 @@ proc settle {temp} {
     puts "trim: settling at $temp C, 3.3 V, 1 mA and code 0, full range for [expr {$full_at*1e6}] us, then low range for [expr {$low_at*1e6}] us"
     set steps [list \
         start [circuit 3.3 [measure::pwl 0 {{1e-6 1}} $edge] "dc 1" "dc 1m" {"dc 0" "dc 0" "dc 0" "dc 0"}] $full_at {} 1 "full range" \
-            {{gear 1e-4} {trap 1e-4}} \
+            {{gear 1e-4 1u} {trap 1e-4 1u} {gear 1e-4 0.1u}} \
         low [circuit 3.3 "dc 1" [measure::pwl 1 {{0.1e-6 0}} $edge] "dc 1m" {"dc 0" "dc 0" "dc 0" "dc 0"}] $low_at ics 0 "low range" \
-            {{trap 1e-4} {gear 1e-4}}]
+            {{trap 1e-4 1u} {gear 1e-4 1u} {gear 1e-4 0.1u}}]
     foreach {part circuit end from range label tries} $steps {
         set name $part[string map {- m} $temp]
         set extra [expr {$from eq "" ? {} : [concat [list "* the state kept in the full range"] [dict get $states $temp.1]]}]
-        set control [list "save allv" "tran 0.5u [format %g $end] 0 1u" "linearize" "wrdata [file join $folder $name.txt] all"]
+        set control [list "save allv" "tran 0.5u [format %g $end] 0 TMAX" "linearize" "wrdata [file join $folder $name.txt] all"]
         if {[catch {
             simulate $name $temp $circuit $extra $control $tries
             set text [written $name.txt]
@@ -233,7 +234,7 @@ proc try_code {k} {
     set sources [lmap bit [bits $k] {measure::pwl 0 [list [list 0.1e-6 $bit]] $edge}]
     set circuit [circuit 3.3 "dc 1" "dc 1" "dc 1m" $sources]
     set name search[string map {- m} $k]
-    set control [list "save v(vsns)" "tran 0.5u [format %g $search_end] 0 2u" \
+    set control [list "save v(vsns)" "tran 0.5u [format %g $search_end] 0 TMAX" \
         "linearize v(vsns)" "wrdata [file join $folder $name.txt] v(vsns)"]
     if {[catch {
         simulate $name 27 $circuit [concat [list "* the state kept at code 0"] [dict get $states 27.1]] $control
@@ -293,7 +294,7 @@ foreach temp {27 -40 85} {
             [measure::pwl 1e-3 $load_events $ramp] $code_sources]
         set name hold[expr {$range ? "full" : "low"}][string map {- m} $temp]
         puts "trim: code $code held at $temp C, [expr {$range ? "full" : "low"}] range"
-        set control [list "save v(vsns)" "tran 0.5u [format %g $end] 0 2u" \
+        set control [list "save v(vsns)" "tran 0.5u [format %g $end] 0 TMAX" \
             "linearize v(vsns)" "wrdata [file join $folder $name.txt] v(vsns)"]
         if {[catch {
             simulate $name $temp $circuit [concat [list "* the state kept from the search"] [dict get $states $temp.$range]] $control
