@@ -235,11 +235,98 @@ the sink mirror's diode XMnd2 (24.1 uV, flicker), the push path's first mirror X
 tracking tail puts about 11 uA in each replica, so the servo's gain there is only about 3 and
 it hardly shapes the flicker.
 
-**Overshoot on load release (open).** overshoot_full reads 187 mV and overshoot_low 201 mV at tt.
-On release the fast path can push only Ai Cf times the slope of Vout, a few microamps, and the
-OTA's load-tracking tail collapses as pg rises. The first cut met these rows through a 449 uA DC
-push at 20 mA, which is what made it mismatch-bound. The OTA's two-way output boost is the plan's
-answer; this block's boost is sink-only.
+**Load steps, where the fast path runs out.** Before the changes below, the step bench read 172.4,
+232.4, 167.3 and 307.7 mV (undershoot_full, overshoot_full, undershoot_low, overshoot_low;
+`signoff sim` at tt, schematic). A copy of the step deck run by hand with device currents probed
+shows why. Over a 1 us edge pg must move about 0.53 V, which takes 4 to 10 uA into about 8 pF of
+effective capacitance, while Vout moves at only 0.1 to 0.2 V/us. That is 0.2 to 0.5 uA through Cf
+against 1.3 uA of quiescent at the input. MA1 and MA2 split the input current 5:1 towards the sink,
+so on a rise the push gains about 13 % of it and the net current into pg rose by only 2 uA. The
+sink-only boost (threshold 1.5x at rest) fires above about 0.3 V/us and so only at the start of a
+fall. On release pg reached 2.61 V of the 2.74 V it needed by the end of the edge.
+
+**Push boost copied from the sink-only boost (attempt 1, not kept).** A PMOS copy of dn against an
+NMOS copy of dp, with a PMOS diode and output mirror, made a push boost symmetric to the sink-only
+one. At a threshold of 1.25x (5/8 of dn against 1/2 of dp) it conducted 1.3 uA into pg at rest in
+the full range and 0.44 uA in the low range, because the NMOS copy at vin carries more than its
+diode through drain-induced barrier lowering. At 1.5x it stayed off at rest and overshoot_full and
+overshoot_low read 205.6 and 209.1 mV with a 24x output, 185.7 and 181.6 mV with 48x and 183.5 and
+182.9 mV with 96x (by-hand runs of the step deck, tt, schematic). The output size stopped mattering
+because the boost acts on the slope of Vout. Once it fires it holds Vout rising at its threshold
+slope, about 0.15 V/us, for the whole edge, so the overshoot is about that slope times 1 us. A
+lower threshold on the same currents is not possible, since the rest ratio must carry the copies'
+drain-voltage error. Lowering the sink-only boost to 1.25x with a 48x output at the same time made
+the two boosts fire in turns, and Vout sat 16 % high at 20 mA.
+
+**Edge detector with rise and fall boosts (attempt 2, not kept).** A separate capacitor Ce
+(1.5 pF) couples Vout onto y, a small NMOS diode fed a current Iq of 83 nA or 167 nA in the full
+range. The diode current is Iq plus Ce times the slope after a high-pass of Ce nUT / Iq (0.3 to
+0.6 us), so the threshold slope falls to some 30 to 60 mV/us while the rest ratio keeps a margin of
+1.5x (rise) and 2x (fall). With a rise boost (fires above 1.5 Iq) and a fall boost (fires below
+Iq / 2), both with 48x outputs, the step bench read 105.0, 138.9, 127.7 and 113.6 mV at 167 nA
+(94.1, 129.1, 141.0 and 125.2 mV at 83 nA; `signoff sim` at tt, schematic). Two stab points then
+failed their settling check, which the previous circuit passed: full range, 10 pF, 20 mA (Vout
+1.176 V at the end of the settling transient) and low range, 10 pF, no load (1.21 V). With 10 pF
+the threshold slope is a current of only 0.3 uA. The fall boost locked on a slow fall of Vout and
+sank a steady 3 to 6 uA, which the servo, wound up by the zero-load cycle described below, met
+with push, so Vout drifted through its target for tens of microseconds. In the low range Iq is a
+quarter, and the rise boost fired on the slow loop's own settling after reset. A boost that is
+triggered by slope must not be able to hold a DC current against the servo, and its threshold must
+not follow the range.
+
+**Sink-only boost threshold lowered (attempt 3, not kept).** With XMbt at 16u (threshold 1.33x)
+beside the rise boost below, the step bench met all full-range rows and both low-range undershoot
+rows at tt (140.7, 125.9, 134.9 mV; overshoot_low 308.7 mV), but undershoot_full and undershoot_low
+read 159.3 and 173.3 mV at slow_cold, and step_settled_low read 2.09 % at fast_hot against 1.57 %
+before (`signoff sim`, schematic). After the edge the boost left pg where the servo takes about
+10 us to pull Vout back, and 15u (1.25x) read 2.06 %. The threshold stays at 1.5x.
+
+**Rise boost in the full range (attempt 4, not in the netlist).** The edge detector of attempt 2
+with its rise boost only, held off while the servo is reset and in the low range, keeps every
+row of diff_blk, servo_blk and iq, and every stab point at tt, that the previous circuit met. The devices are listed below. Its figures
+are from `signoff sim` on the schematic:
+
+| row | tt | slow_cold | fast_hot | before, tt |
+|---|---|---|---|---|
+| undershoot_full (mV) | 176.5 | 164.9 | 147.5 | 172.4 |
+| overshoot_full (mV) | 125.6 | 124.6 | 135.9 | 232.4 |
+| undershoot_low (mV) | 162.6 | 178.0 | 142.8 | 167.3 |
+| overshoot_low (mV) | 307.0 | 296.2 | 341.4 | 307.7 |
+| step_settled_full / low (%) | 0.75 / 0.71 | 0.60 / 0.83 | 0.83 / 1.37 | 0.73 / 0.64 |
+| fast_path_sign (mV) | -354.8 | -219.5 | -358.4 | |
+| fast_path_sink (uA) | 123.9 | 62.5 | 123.7 | |
+
+At tt the stab bench reads 106.5, 104.6 and 101.2 degrees (full range, 10 pF 20 mA, 100 pF no load,
+100 pF 20 mA) and 110.6 and 69.1 degrees (low range, 10 and 100 pF, no load), with the phase at 1 Hz
+within 1 degree. servo_blk reads 0.041 uA sigma at 0, 1 and 20 mA (tt, 20 seeds) and 133.5 mV of
+saturation margin at fast_hot, and iq 67.6 and 14.5 uA. The boost is not in ip/boblet_diff.spice,
+because layout/boblet_diff.tcl does not draw it cleanly yet. With the new devices LVS reads dl
+shorted to vin (DRC clean). The likely cause is that the longer upper band puts a device's Metal2
+drop at the x of a resistor string's drop, whose track lies lower in the same channel. Moving the
+strings' start from -10 um to nine offsets between -9 and -16 um traded that short for others or
+for Metal2 spacing errors, and -13.0 um passed LVS with three M2.b errors. The router needs the strings' and capacitors' drops
+kept clear of the devices' drops before the boost can go in.
+
+| device | connection (d g s b) | size | reason |
+|---|---|---|---|
+| XCe | vout, y | cap_cmim 31.6u x 31.6u | 1.5 pF couples the slope of Vout onto y |
+| XMyq | y pb vin vin | pmos 2u/4u ng=2 | 2 Iq into the detector diode |
+| XMyd | y y vss vss | nmos 2u/4u | detector diode, 8 um2 for matching |
+| XMrc | nr y vss vss | nmos 8u/4u ng=4 | 4 diode copies |
+| XMrt | nr pb vin vin | pmos 12u/4u ng=12 | 12 Iq, a threshold of 1.5x at rest |
+| XMrd | nr nr vin vin | pmos 1u/0.5u | boost diode |
+| XMro | pg nr vin vin | pmos 48u/0.5u ng=48 | 48x push into pg |
+| XMrh | nr rel vin vin | pmos 1u/0.5u | off while the servo is reset |
+| XMrl | nr fen vin vin | pmos 1u/0.5u | off in the low range |
+
+**Zero-load cycle with 10 pF (open).** The stab bench's settling transient at 10 pF, no load, full
+range ends at 1.399 V on the circuit before the rise boost and at 1.452 V with it, so that point
+gives no margin (`signoff sim stab`, tt, schematic). A copy of the step deck run by hand with
+10 pF shows a relaxation cycle between about 1.18 and 1.50 V with a period of 2 to 4 us. The OTA's
+source boost drives pg towards vin, Vout then falls on the bleed until the sink-only boost fires,
+and the servo winds up to vin meanwhile. The low range at 2 mA (10 and 100 pF) fails the same check
+on both circuits (Vout 1.220 to 1.221 V at the end of the transient against 1.195 V at the
+operating point). Neither comes from the boost, and neither is mended here.
 
 ## Benches
 
