@@ -99,4 +99,26 @@ XMbc nb dn vin vin sg13_hv_pmos w=6.4u l=0.8u ng=2
 XMbt nb dp vss vss sg13_hv_nmos w=18u l=1u ng=6
 XMbd nb nb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMbo pg nb vss vss sg13_hv_nmos w=24u l=0.5u ng=24
+
+* edge detector
+* Ce couples vout onto y, an NMOS diode fed 2 Iq, Iq being a quarter of the
+* pb diode current. The diode current follows 2 Iq + Ce dVout/dt with a time
+* constant of about 0.3 us (Ce nUT over the diode current), so a 1 us load
+* release is seen within a few tens of millivolts of Vout, where the common
+* gate input sees only a few percent of its quiescent.
+XCe vout y cap_cmim w=31.6u l=31.6u
+XMyq y pb vin vin sg13_hv_pmos w=2u l=4u ng=2
+XMyd y y vss vss sg13_hv_nmos w=2u l=4u ng=1
+
+* rise boost: 4 diode copies against 12 Iq, 48x the excess into pg
+* It pushes once the diode carries 1.5 times its rest current and is off at
+* rest. It is held off while the servo is reset, where it would fight the
+* soft-started rise of Vout, and in the low range, where Iq is a quarter and
+* the boost would fire on the slow loop's own settling.
+XMrc nr y vss vss sg13_hv_nmos w=8u l=4u ng=4
+XMrt nr pb vin vin sg13_hv_pmos w=12u l=4u ng=12
+XMrd nr nr vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+XMro pg nr vin vin sg13_hv_pmos w=48u l=0.5u ng=48
+XMrh nr rel vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+XMrl nr fen vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 .ends boblet_diff

@@ -113,7 +113,10 @@ set y [layout::bands $devices [list $nmos $pmos] [dict create 1.up $extra]]
 # drops meet nothing on the way down
 set base [expr {$y + 1.5}]
 set y $base
-set x -10.0
+# The strings start at -28 um because the edge detector's devices lengthen
+# the upper band; from -10 um a string end dropped onto the x of a device
+# drop of another net (dl shorted to vin).
+set x -28.0
 set right 0.0
 foreach chain $strings {
     lassign [layout::resistors $devices $chain $x $y 1.up] y edge

@@ -281,10 +281,11 @@ read 159.3 and 173.3 mV at slow_cold, and step_settled_low read 2.09 % at fast_h
 before (`signoff sim`, schematic). After the edge the boost left pg where the servo takes about
 10 us to pull Vout back, and 15u (1.25x) read 2.06 %. The threshold stays at 1.5x.
 
-**Rise boost in the full range (attempt 4, not in the netlist).** The edge detector of attempt 2
-with its rise boost only, held off while the servo is reset and in the low range, keeps every
-row of diff_blk, servo_blk and iq, and every stab point at tt, that the previous circuit met. The devices are listed below. Its figures
-are from `signoff sim` on the schematic:
+**Rise boost in the full range (attempt 4).** The edge detector of attempt 2 is kept with its rise
+boost only (XCe, XMyq, XMyd, XMrc, XMrt, XMrd, XMro). It is held off while the servo is reset
+(XMrh), where it would fight the soft-started rise of Vout, and in the low range (XMrl). It keeps
+every row of diff_blk, servo_blk and iq, and every stab point at tt, that the previous circuit met.
+Its figures are from `signoff sim` on the schematic:
 
 | row | tt | slow_cold | fast_hot | before, tt |
 |---|---|---|---|---|
@@ -299,25 +300,19 @@ are from `signoff sim` on the schematic:
 At tt the stab bench reads 106.5, 104.6 and 101.2 degrees (full range, 10 pF 20 mA, 100 pF no load,
 100 pF 20 mA) and 110.6 and 69.1 degrees (low range, 10 and 100 pF, no load), with the phase at 1 Hz
 within 1 degree. servo_blk reads 0.041 uA sigma at 0, 1 and 20 mA (tt, 20 seeds) and 133.5 mV of
-saturation margin at fast_hot, and iq 67.6 and 14.5 uA. The boost is not in ip/boblet_diff.spice,
-because layout/boblet_diff.tcl does not draw it cleanly yet. With the new devices LVS reads dl
-shorted to vin (DRC clean). The likely cause is that the longer upper band puts a device's Metal2
-drop at the x of a resistor string's drop, whose track lies lower in the same channel. Moving the
-strings' start from -10 um to nine offsets between -9 and -16 um traded that short for others or
-for Metal2 spacing errors, and -13.0 um passed LVS with three M2.b errors. The router needs the strings' and capacitors' drops
-kept clear of the devices' drops before the boost can go in.
+saturation margin at fast_hot, and iq 67.6 and 14.5 uA. overshoot_full is met at every corner.
+The other three rows stay open: the low range has no rise boost, and the undershoot is left to the
+sink-only boost at its 1.5x threshold.
+With bias and OTA simulated from their extracted layouts the step bench reads 186.6, 125.9, 164.1
+and 326.1 mV at tt (`signoff sim step`, boblet_diff schematic), against 172.8, 292.0, 168.6 and
+319.5 mV before, so the rise boost costs the full-range undershoot about 14 mV there.
 
-| device | connection (d g s b) | size | reason |
-|---|---|---|---|
-| XCe | vout, y | cap_cmim 31.6u x 31.6u | 1.5 pF couples the slope of Vout onto y |
-| XMyq | y pb vin vin | pmos 2u/4u ng=2 | 2 Iq into the detector diode |
-| XMyd | y y vss vss | nmos 2u/4u | detector diode, 8 um2 for matching |
-| XMrc | nr y vss vss | nmos 8u/4u ng=4 | 4 diode copies |
-| XMrt | nr pb vin vin | pmos 12u/4u ng=12 | 12 Iq, a threshold of 1.5x at rest |
-| XMrd | nr nr vin vin | pmos 1u/0.5u | boost diode |
-| XMro | pg nr vin vin | pmos 48u/0.5u ng=48 | 48x push into pg |
-| XMrh | nr rel vin vin | pmos 1u/0.5u | off while the servo is reset |
-| XMrl | nr fen vin vin | pmos 1u/0.5u | off in the low range |
+With the new devices the drawn block first read dl shorted to vin in LVS. The longer upper band most likely put
+a device's Metal2 drop at the x of a resistor string's drop, whose track lies lower in the same
+channel. The strings now start at -28 um instead of -10 um, where `signoff run
+signoff/boblet_diff.toml` passes DRC and LVS and layout/rules.py finds no violation. On that
+extracted layout fast_path_sink reads 50.5, 23.6 and 68.8 uA (tt, slow_cold, fast_hot) against
+62.5 uA at slow_cold on the schematic, and fast_path_sign -274.3, -158.4 and -284.7 mV.
 
 **Zero-load cycle with 10 pF (open).** The stab bench's settling transient at 10 pF, no load, full
 range ends at 1.399 V on the circuit before the rise boost and at 1.452 V with it, so that point
