@@ -85,23 +85,27 @@ XNsts3 vin ramp_b start_nx vss sg13_hv_nmos w=0.5u l=4u
 * starved ramp driver
 XPrn ramp_on ramp_b vin vin sg13_hv_pmos w=2u l=0.5u
 XNrn ramp_on ramp_b vss vss sg13_hv_nmos w=1u l=0.6u
-XPrd ramp_drive ramp_on vin vin sg13_hv_pmos w=2u l=0.5u ; a few kohm, well under the rppd
-XNrd ramp_drive ramp_on vss vss sg13_hv_nmos w=1u l=0.6u
+XPrd ramp_up ramp_on vin vin sg13_hv_pmos w=2u l=0.5u ; a few kohm, well under the rppd
+XNrd ramp_down ramp_on vss vss sg13_hv_nmos w=1u l=0.6u
 * Both ramps are RC with the switch gates, so they hardly move with vin.
-XRrp1 ramp_drive ramp_1 vss rppd w=1u l=160u b=0 ; 2 x 41 kohm into 7.5 pF
-XRrp2 ramp_1 swg vss rppd w=1u l=160u b=0
+* The segments conduct just after swg leaves vin, where an RC fall is fastest,
+* so the falling edge has the larger resistor. The rising edge is slow near vin anyway.
+XRrp1 ramp_down ramp_1 vss rppd w=0.5u l=320u b=0 ; 2 x 166 kohm into 7.5 pF, tau 2.5 us
+XRrp2 ramp_1 swg vss rppd w=0.5u l=320u b=0
+XRrp3 ramp_up ramp_2 vss rppd w=0.5u l=160u b=0 ; 2 x 83 kohm, tau 1.25 us
+XRrp4 ramp_2 swg vss rppd w=0.5u l=160u b=0
 
 * off-ramp hold timer
-* Hold outlasts the off ramp by more than 1 us at every corner with 3600 um of switches.
+* Hold outlasts the 1.25 us off ramp, so the bias steps only once the segments are off.
 XPhd hold_timer ramp_b vin vin sg13_hv_pmos w=2u l=0.5u ; charges in a few ns
 XNhd hold_r ramp_b vss vss sg13_hv_nmos w=2u l=0.6u
-XRhd1 hold_timer hold_r1 vss rppd w=0.5u l=300u b=0 ; 6 x 153 kohm, 3.7 us with 4.06 pF
+XRhd1 hold_timer hold_r1 vss rppd w=0.5u l=300u b=0 ; 6 x 153 kohm, 5.6 us with 6.1 pF
 XRhd2 hold_r1 hold_r2 vss rppd w=0.5u l=300u b=0
 XRhd3 hold_r2 hold_r3 vss rppd w=0.5u l=300u b=0
 XRhd4 hold_r3 hold_r4 vss rppd w=0.5u l=300u b=0
 XRhd5 hold_r4 hold_r5 vss rppd w=0.5u l=300u b=0
 XRhd6 hold_r5 hold_r vss rppd w=0.5u l=300u b=0
-XChd hold_timer vss cap_cmim w=52u l=52u
+XChd hold_timer vss cap_cmim w=63.7u l=63.7u
 XNhrst hold_timer en_b vss vss sg13_hv_nmos w=1u l=0.6u ; no slow mid-rail pass after en falls
 
 XPhds1 hold_px hold_timer vin vin sg13_hv_pmos w=1u l=2u

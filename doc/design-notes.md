@@ -241,6 +241,108 @@ OTA's load-tracking tail collapses as pg rises. The first cut met these rows thr
 push at 20 mA, which is what made it mismatch-bound. The OTA's two-way output boost is the plan's
 answer; this block's boost is sink-only.
 
+## Start-up and range switch, Revision 2
+
+Figures in this section come from the schematic of every block. A "startup deck" or "range deck"
+figure is a by-hand ngspice run of that bench's circuit with more nodes saved, which reproduces the
+`signoff sim` figure of the unchanged circuit to the last digit.
+
+**Limit cycle at 10 pF, no load, full range (open).** At tt and fast_hot with 10 pF and no load in
+the full range, Vout never settles after enable. It cycles at about 5 MHz between 1.27 and 1.50 V
+(tt), and the startup bench averages 1.386 V (tt) and 1.447 V (fast_hot) over 45 to 50 us, so its
+startup_overshoot of 135.2 and 104.8 mV is measured against a level that is not regulated. The
+cycle is a large-signal state, not a small-signal instability: the same point reached by ramping a
+1 mA load down to zero stays at 1.196 V (startup deck, tt). Two mechanisms make it:
+- With the pass array off, Cm couples about a third of a pg fall into Vout. The differentiator
+  sees Vout fall, and the sink and its boost pull pg further down. This positive loop ends only
+  when the array conducts hard, and Vout then jumps up.
+- Once Vout is more than about 120 mV high, the OTA's rise boost (about 38 uA) and the push lift
+  pg until the array turns off. The 35 uA of bleed then drops 10 pF at 2.2 V/us, which fires the
+  sink boost (up to 160 uA), and the cycle repeats.
+
+The stab bench gives no figure at tt and fast_hot, 10 pF, 0 mA, full range, because its settling
+transient ends in the cycle (1.399 V and 1.312 V against operating points of 1.196 and 1.194 V).
+With pg held at vin, the current amplifier sinks 11 uA (tt), because its push device has no
+Vsd there, and its sink boost pulses 100 to 140 uA from 0.45 to 0.8 us after enable. Both act on pg
+the moment the pull-up lets go.
+
+**Start-up, attempt 1: second-order soft start (not kept).** The soft start was made a two-section
+RC ladder (35.8 kohm with the source into 29.4 pF, then 77.4 kohm into 20 pF) and held in reset until
+the pull-up let go, so the slope of vrs peaks at 0.14 V/us instead of 0.33 V/us. At 0.33 V/us the
+push that the differentiator makes from a rising Vout (Ai Cf dVout/dt, about 9 uA) exceeds the
+2.7 uA that the OTA gives without its boost. startup_overshoot read 119.2 mV at tt and 94.5 mV at
+fast_hot, 10 pF, full range (startup deck), against 135.2 and 104.8 mV. The cycle began at the
+first turn-on of the array, when the pull-up let go, so the ramp rate was not the cause.
+
+**Start-up, attempt 2: slow pull-up release (not kept).** The pull-up gate was charged through
+1 Mohm of rhigh into 1 pF so that pg would fall slowly onto the array's threshold. It read 128.5 mV
+at tt and 101.3 mV at fast_hot (startup deck). The soft start's reset ended on the digital edge
+ahead of the slow one, so vrs had reached 0.33 V when the pull-up let go, and the OTA boost slewed
+pg down.
+
+**Start-up, attempt 3: soft start released by pu itself (not kept).** The reset of vrs was taken
+from an inverter on pu, and the release resistor halved. It read 126.4 mV at tt (startup deck). The
+first turn-on still starts the cycle. The regenerative loop through Cm and the sink boost
+exists whenever the array is off with 10 pF, so the start-up sequence can only delay it. The fix
+needs the current amplifier (a sink boost that cannot fire on the zero-load bleed slope at 10 pF,
+and a push that works with pg at vin) or a smaller Cm with a new pole table.
+
+**Start-up time at slow_cold (open).** startup_full reads 30.75 us (60 ohm) and startup_low 31.31 us
+(600 ohm) at slow_cold. The soft start is within 1 % at 11.5 us. Until the servo reset ends, about
+18.5 us after enable at slow_cold (12 us at tt), Vout stays at 1.136 V (full) and 1.141 V (low),
+because the push at the reset level exceeds the sink by more than the OTA can take, and the 30 mV
+error at fb is under the boost threshold. After the reset ends, the servo moves sv from 1.39 to
+0.99 V (full range), and Vout enters the 1 % band about 12 us later. The reset timer and its level
+are in boblet_diff, so neither the control block nor the pass array can shorten this.
+
+**Range switch, attempt 1: slower segment ramp (kept).** The segments start to conduct just after
+swg leaves vin, which is where an RC fall is fastest, so with 2 x 41 kohm into the 7.5 pF of switch
+gates (0.6 us) the nine segments joined within about 0.2 us. Both ramp resistors were first raised
+to 2 x 166 kohm (2.5 us). That lowered every range_switch figure, but the off ramp then outlasted the
+3.7 us hold timer, so fen would fall before the segments were off. A hold timer of 11 us kept the
+order, but ctrl_blk then read 0.56 uA in the low range at tt (limit 0.5 uA), because the timer's
+Schmitt trigger still sat near its threshold in the bench's current window. The ramp driver now
+has separate resistors for each edge: 2 x 166 kohm on the falling edge (the join) and 2 x 83 kohm on
+the rising edge, which an RC already makes slow near vin. The hold timer has 6.1 pF (5.6 us).
+ctrl_blk reads swg off 2.96, 2.28 and 3.01 us after range falls, fen 2.08, 5.16 and 1.00 us after
+that, and 0.0016, 0.0010 and 0.0022 uA in the low range (tt, slow_cold, fast_hot). range_switch
+(`signoff sim rangesw`, schematic):
+
+| corner | cload | before | both edges 2.5 us | kept |
+|---|---|---|---|---|
+| tt | 10 pF | 253.6 mV | 221.0 mV | 159.0 mV |
+| tt | 100 pF | 325.2 mV | 184.0 mV | 198.0 mV |
+| slow_cold | 10 pF | 200.0 mV | 125.4 mV | 116.5 mV |
+| slow_cold | 100 pF | 205.4 mV | 132.7 mV | 123.2 mV |
+| fast_hot | 10 pF | 449.5 mV | 316.3 mV | 334.3 mV |
+| fast_hot | 100 pF | 398.7 mV | 383.3 mV | 384.7 mV |
+
+With both edges at 2.5 us, range_ready read 141.4 mV at slow_cold against 145.3 mV before, and
+function (0.39, 0.95 and 0.55 % at tt, slow_cold and fast_hot), iq_full and iq_low (66.9 and
+14.4 uA) and pm_full at tt, 100 pF, 20 mA (75.2 degrees) were unchanged. At fast_hot, 10 pF, Vout is
+still not settled before range falls (range_switch_settled 14.4 %), because the limit cycle above
+runs until the load rises and winds the servo to its rail.
+
+With boblet_bias and boblet_ota extracted (`signoff sim`), the kept circuit reads range_switch
+159.8 / 215.4 mV (tt, 10 / 100 pF), 118.2 / 125.4 mV (slow_cold) and 354.9 / 387.4 mV (fast_hot),
+range_switch_settled 13.1 % at fast_hot, 10 pF, and range_ready 15.7, 140.1 and 68.5 mV. function
+reads 0.38, 0.93 and 0.56 % and iq_full and iq_low 66.9 and 14.4 uA at tt.
+
+**Range switch, attempt 2: bias step isolated (circuit unchanged).** With the bias block's fen
+input tied to vin in the range deck, and the ramp of attempt 1, range_switch reads 137.9 mV at tt,
+100 pF (184.0 mV with the bias step). Going to the low range, Vout then rises by 33 mV instead of
+falling by 160 mV for 15 us. The bias step moves the current amplifier's quiescent current by 4x,
+and its servo takes 15 to 20 us to balance push and sink again, while the net current into pg
+exceeds the OTA's range. What remains is the segment join on the way back to the full range
+(about +100 mV). The fix needs a servo level that follows the range in boblet_diff or boblet_bias.
+
+**Range switch, attempt 3: ramp time constant of 5 us (not kept).** Doubling the ramp resistors
+again read 164.5 mV at tt, 100 pF (range deck), with the worst point now at the bias step. It was not
+kept, because the switches would still be joining 3 us after range rises, where range_ready draws
+20 mA. A linear join that ends within 3 us leaves about 1.5 uA for the OTA to move pg by 0.27 V
+(about 3 pC at pg), which is about 50 mV at Vout by hand estimate. With the 40 mV limit, the join
+needs a ramp shaped to be slow only across the window in which the segments start to conduct.
+
 ## Benches
 
 **Shared bias reference in the Tian probe.** The two copies of the regulator in the stab bench
