@@ -325,8 +325,12 @@ runs until the load rises and winds the servo to its rail.
 
 With boblet_bias and boblet_ota extracted (`signoff sim`), the kept circuit reads range_switch
 159.8 / 215.4 mV (tt, 10 / 100 pF), 118.2 / 125.4 mV (slow_cold) and 354.9 / 387.4 mV (fast_hot),
-range_switch_settled 13.1 % at fast_hot, 10 pF, and range_ready 15.7, 140.1 and 68.5 mV. function
-reads 0.38, 0.93 and 0.56 % and iq_full and iq_low 66.9 and 14.4 uA at tt.
+range_switch_settled 13.1 % at fast_hot, 10 pF, and range_ready 15.7, 140.1 and 68.5 mV (tt, slow_cold,
+fast_hot). function reads 0.38, 0.93 and 0.56 %, iq_full and iq_low 66.9 and 14.4 uA, and pm_full at
+tt 74.9 degrees (100 pF, 20 mA) and 82.2 degrees (10 pF, 20 mA). startup_full is unchanged at
+slow_cold (30.67 us at 60 ohm) and tt (9.21 and 14.43 us). At tt, full range, no load, the stab
+bench gives no figure at 10 pF (the limit cycle) or at 100 pF (its operating point lands at
+1.181 V against the settled 1.197 V), with the previous control block as well.
 
 **Range switch, attempt 2: bias step isolated (circuit unchanged).** With the bias block's fen
 input tied to vin in the range deck, and the ramp of attempt 1, range_switch reads 137.9 mV at tt,
