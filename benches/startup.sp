@@ -19,6 +19,8 @@ set num_threads=1
 tran 10n 50u 0 100n
 meas tran vfin avg v(vsns) from=45u to=50u
 meas tran vpk max v(vsns) from=1u to=50u
+meas tran vlow min v(vsns) from=45u to=50u
+meas tran vhigh max v(vsns) from=45u to=50u
 let band = abs(v(vsns) - vfin) - 0.01*vfin
 meas tran tin when band=0 cross=last
 let settle = (tin - 1.01u)*1e6
@@ -26,5 +28,14 @@ let over = (vpk - vfin)*1000
 echo settle_us = $&settle
 echo overshoot_mv = $&over
 echo vout_final_v = $&vfin
+
+* the level those figures rest on: the farthest from 1.200 V that Vout
+* strays in the window where the final level is read
+let settled = abs(vlow/1.2 - 1)*100
+let stray = abs(vhigh/1.2 - 1)*100
+if stray > settled
+  let settled = stray
+end
+echo vout_settled_pct = $&settled
 .endc
 .end
