@@ -24,7 +24,7 @@ set drift_limit_pct 0.05
 # state (the servo's integrator and the two Schmitt triggers), so each point
 # is a plateau of a transient, read once it has settled.
 #   settle: at each temperature, enabled at 3.3 V, 1 mA, full range and code
-#     0; the state at 60 us is kept, then the low range, whose state is kept
+#     0; the state at 80 us is kept, then the low range, whose state is kept
 #     120 us after the switch. A deck that starts from the state of another
 #     temperature rings for tens of us (ff at -40 C).
 #   search: from the kept full-range state, one deck a code, the code applied
@@ -47,7 +47,7 @@ set drift_limit_pct 0.05
 # steps of up to 2 us at reltol 1e-3, which moves the levels by under
 # 0.005 % against 1e-4 (27 C, tt) for a quarter of the time points, and run
 # again at 1e-4 where the timestep collapses.
-set full_at 60e-6
+set full_at 80e-6
 set low_at 120e-6
 set search_end 30e-6
 
@@ -74,7 +74,7 @@ set walks {
 set ramp 50e-6
 # first plateau, and each later plateau after its ramp, by range
 set first_plateau {1 20e-6 0 30e-6}
-set plateau {1 40e-6 0 80e-6}
+set plateau {1 60e-6 0 160e-6}
 
 # the bits of a two's complement code k as levels 0 or 1, trim3 first
 proc bits {k} {
