@@ -40,9 +40,9 @@ set drift_limit_pct 0.05
 # Every deck after the first starts from .ic on every node. The settling
 # decks pass the Schmitt triggers of enable and range, where the timestep
 # often collapses ("trouble with node vref"), so they run at the sign-off's
-# reltol 1e-4 with steps of up to 1 us, and again with the other method where
-# one collapses (gear gets through more enable edges, trap more range edges),
-# and last with gear and steps of up to 0.1 us, as the start-up bench runs.
+# reltol 1e-4 with steps of up to 1 us, first with gear and then with trap
+# where gear collapses, and last with gear and steps of up to 0.1 us, as the
+# start-up bench runs.
 # The search and held decks pass no Schmitt trigger. They take trapezoidal
 # steps of up to 2 us at reltol 1e-3, which moves the levels by under
 # 0.005 % against 1e-4 (27 C, tt) for a quarter of the time points, and run
@@ -201,7 +201,7 @@ proc settle {temp} {
         start [circuit 3.3 [measure::pwl 0 {{1e-6 1}} $edge] "dc 1" "dc 1m" {"dc 0" "dc 0" "dc 0" "dc 0"}] $full_at {} 1 "full range" \
             {{gear 1e-4 1u} {trap 1e-4 1u} {gear 1e-4 0.1u}} \
         low [circuit 3.3 "dc 1" [measure::pwl 1 {{0.1e-6 0}} $edge] "dc 1m" {"dc 0" "dc 0" "dc 0" "dc 0"}] $low_at ics 0 "low range" \
-            {{trap 1e-4 1u} {gear 1e-4 1u} {gear 1e-4 0.1u}}]
+            {{gear 1e-4 1u} {trap 1e-4 1u} {gear 1e-4 0.1u}}]
     foreach {part circuit end from range label tries} $steps {
         set name $part[string map {- m} $temp]
         set extra [expr {$from eq "" ? {} : [concat [list "* the state kept in the full range"] [dict get $states $temp.1]]}]
