@@ -69,9 +69,25 @@ XMsb srv relb sv vin sg13_hv_pmos w=1u l=0.5u ng=1
 XMra sv relb vpre vss sg13_hv_nmos w=2u l=0.6u ng=1
 XMrb sv rel vpre vin sg13_hv_pmos w=2u l=0.5u ng=1
 XMpre1 pre1 pb vin vin sg13_hv_pmos w=12u l=1u ng=12
-XMpre2 vpre rel pre1 vin sg13_hv_pmos w=2u l=0.5u ng=1
+XMpre2 vpre preg pre1 vin sg13_hv_pmos w=2u l=0.5u ng=1
 XMpre vpre vpre spre vss sg13_hv_nmos w=24u l=1u ng=12
 XRp1 spre vss vss rhigh w=5.56u l=370u b=0
+
+* precharge switch opened over about 0.5 us
+* Opened at once, it let pre1 jump to vin, and XMpre1's gate charge lifted pb
+* by 33 mV, so Vout fell 22 mV at 10 pF as the servo was released.
+XRg1 rel rg1 vss rhigh w=0.5u l=92.5u b=0
+XRg2 rg1 rg2 vss rhigh w=0.5u l=92.5u b=0
+XRg3 rg2 rg3 vss rhigh w=0.5u l=92.5u b=0
+XRg4 rg3 preg vss rhigh w=0.5u l=92.5u b=0
+XCg preg vss cap_cmim w=18u l=18u
+
+* sink boost held off while pu is high and the servo in reset
+* At zero load with 10 pF a boost fired during start-up lifts Vout past the
+* OTA's source-boost threshold, and the two boosts then cycle every 200 ns.
+* The pair is off while pu is low, so the block bench still sees the boost.
+XMhr nb relb bh vss sg13_hv_nmos w=1u l=0.6u ng=1
+XMhp bh pu vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * reset timer: pu delayed by rhigh and cmim, charged only while pu is high
 * The first inverter is long, to cap its current while dl passes mid-rail.

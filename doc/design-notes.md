@@ -228,6 +228,53 @@ operating point and then runs a short transient. Vectors made after `op` belong 
 they vanished once the transient opened a new one. The op figures are printed before the
 transient, and the drift refers to them through `op1`.
 
+**Start-up cycle at zero load, 10 pF, full range.** After enable with no load and 10 pF, Vout
+peaked at 1.522 V and ended at 1.386 V at 50 us (startup, tt, range 1, 10 pF, schematic; 48.9 us
+to settle, 135.2 mV of overshoot), and the stab bench's settling transient at that point ended at
+1.450 V. The waveform is a relaxation cycle of about 200 ns that begins with the first edges after
+enable, long before the servo is released. Each time pg comes up to vin the bleed pulls Vout down
+at about 3 V/us, the differentiator reads that as a load step, and the sink boost drives pg to
+2.67 V. The pass then lifts Vout by some 300 mV, past the OTA's source-boost threshold, and the
+OTA drives pg back to vin. The servo is not the cause. With sv frozen at its reset level the same
+run cycles exactly as before (Vout 1.205 to 1.516 V from 10 us on), with the boost's drain taken
+off pg it settles at 1.197 V, and with the boost held off until 20 us and then released it stays
+settled. The servo only winds to its rail (sv at 3.29 V) because Vout sits high on average. The
+sink boost is now held off from the release of the pg pull-up to the release of the servo, by a
+series pair on nb gated by pu and relb. With pu low the pair is off, so the block bench, which
+holds pu low, still sees the boost. startup at tt now reads 9.3 us and 5.4 mV at 10 pF in the full
+range, and Vout ends at 1.196 V. The low range is unchanged by the hold (22.0 against 22.1 us at
+100 pF, 23.9 against 24.2 us at 600 ohm, each startup at tt, schematic, before and after).
+fast_path_sink reads 62.3 uA at slow_cold against 63.3 uA before, the cost of one drain on nb
+(diff_blk, schematic).
+
+**Kick at the servo's release.** Once the boost was held, the release itself moved Vout by 22 mV
+at 10 pF (1.196 to 1.175 V within 100 ns) and lifted nb to 0.27 V. The precharge switch cut
+XMpre1's 4 uA at once, pre1 jumped from 1.66 V to vin, and XMpre1's gate charge lifted the bias
+line pb by 33 mV for some 50 ns, so the push dropped. The switch's gate now follows rel through
+1.1 Mohm of rhigh into 0.5 pF of cmim and opens over about 0.5 us, after the replica switches
+have moved. pb then moves by 2 mV and Vout by under 2 mV (startup deck at tt, 10 pF, full range,
+run by hand on the schematic).
+
+**Cycle after a load release at 10 pF (open).** The hold covers start-up only. A 20 mA pulse
+released with a 1 us edge at zero load, 10 pF, full range starts the same cycle, and it lasts
+(Vout 1.19 to 1.52 V for the 15 us that were simulated; startup deck with a load pulse, tt, run
+by hand on the schematic). No bench covers this case, since the step rows use 100 pF. The cure
+lies in the sink boost or in the OTA's source boost, not in the servo.
+
+**Loop gain at zero load with the OTA extracted.** With the extracted OTA the stab bench reads a
+loop gain that is not minimum-phase at zero load (phase +43 degrees at 100 Hz and +246 degrees at
+100 kHz, pm_deg -60.9 at tt, low range, 100 pF), while the schematic OTA reads a minimum-phase loop
+and 69.3 degrees. The circuit is not at fault. The two copies of the regulator in the bench share
+the reference pin behind its 10 kohm, and the extracted OTA has 2.9 fF between inn and srv, so the
+servo node of the copy that takes the voltage injection reaches the input of the copy that takes
+the current injection. With that one capacitance removed from the extracted netlist the loop is
+minimum-phase again (-60.9 degrees at 100 Hz, as on the schematic). With every capacitance kept
+and a reference of its own for the second copy, as its bias source already has, the same point
+reads 86.8 degrees, the full range at 100 pF 108.7 degrees and the low range at 10 pF 130.6
+degrees, each with a phase within 1 degree of 0 at 1 Hz (stab from a corrected copy of the deck,
+tt, OTA and bias extracted). The bench is left as it is, and its zero-load pm rows on the
+extracted OTA stay open until it is corrected.
+
 **Noise (open).** At tt, 10 mA, the output noise is 68.5 uVrms against the 80 uVrms stretch limit;
 the current amplifier gives 46.3 uVrms of it against its budget of 40. The leading devices are
 the sink mirror's diode XMnd2 (24.1 uV, flicker), the push path's first mirror XMnc and XMnd
