@@ -66,7 +66,10 @@ Ila vsa 0 $iload
 * twin
 Bibiasb vin ibiasb I = 1u*min(1, max(0, (V(vin) - V(ibiasb))/0.2))
 Ribiasb vin ibiasb 100meg
-Xb vin 0 pdb vsb vref ibiasb en range trim3 trim2 trim1 trim0 boblet_ldo
+Vrefb vrefsb 0 0.6
+Rrefb vrefsb vrefb 10k
+Crefb vrefb 0 2p
+Xb vin 0 pdb vsb vrefb ibiasb en range trim3 trim2 trim1 trim0 boblet_ldo
 Vib pdb vsb dc 0 ac 0
 Iib 0 pdb dc 0 ac 1
 Clb vsb 0 100p
@@ -83,7 +86,7 @@ print tdb"
 
 # simulate from the settled state, copy b at the operating point of copy a,
 # and judge
-set twin {xa xb pda pdb vsa vsb ibias ibiasb}
+set twin {xa xb pda pdb vsa vsb ibias ibiasb vref vrefb vrefs vrefsb}
 if {[catch {measure::settle_and_run $env(SIGNOFF_DIR) loopgain $circuit $control {} vsa $twin} text]} {
     puts stderr "loopgain: $text"
     exit 1

@@ -18,10 +18,14 @@ Iia 0 pda dc 0 ac 0
 Cla vsa 0 {cload}
 Ila vsa 0 {iload}
 
-* twin: copy b, current injected at the same node, with its own bias reference
+* twin: copy b, current injected at the same node, with its own bias and
+* voltage references, so that no coupling inside one copy reaches the other
 Bibiasb vin ibiasb I = 1u*min(1, max(0, (V(vin) - V(ibiasb))/0.2))
 Ribiasb vin ibiasb 100meg
-Xb vin 0 pdb vsb vref ibiasb en range trim3 trim2 trim1 trim0 boblet_ldo
+Vrefb vrefsb 0 0.6
+Rrefb vrefsb vrefb 10k
+Crefb vrefb 0 2p
+Xb vin 0 pdb vsb vrefb ibiasb en range trim3 trim2 trim1 trim0 boblet_ldo
 Vib pdb vsb dc 0 ac 0
 Iib 0 pdb dc 0 ac 1
 Clb vsb 0 {cload}

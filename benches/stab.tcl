@@ -14,7 +14,7 @@ set deck [file normalize [file join [file dirname [info script]] stab.sp]]
 set loop [file join $folder stab.loop.txt]
 
 # copy b sits at the operating point of copy a, so only copy a is settled
-set twin {xa xb pda pdb vsa vsb ibias ibiasb}
+set twin {xa xb pda pdb vsa vsb ibias ibiasb vref vrefb vrefs vrefsb}
 
 # sweep the loop gain from the settled state
 puts "stab: loop gain from the state 40 us after power-up"

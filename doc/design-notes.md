@@ -494,6 +494,14 @@ held walk steps vin through 3.6, 3.0, 2.4 and 1.8 V at each range and load, once
 temperature. Each judged value is the mean of the last 0.5 us of its step. A run takes about
 80 s at tt.
 
+**Shared reference in the Tian probe.** With boblet_ota extracted, the stab bench read phase
+margins of -46 to -112 deg at zero load at every corner, with the phase rising by up to 250 deg
+above 1 Hz. The two copies of the regulator shared the vref pin behind its 10 kohm, and the
+extracted OTA's 2.9 fF from inn to srv let copy a's servo node reach copy b's input. Removing that
+one coupling capacitance, or giving copy b its own reference, makes the loop minimum-phase again
+(86.6 deg at tt, low range, 100 pF, zero load, `signoff sim`). Copy b of the stab and loopgain
+benches now has its own 0.6 V source, 10 kohm and 2 pF, as it has its own bias source.
+
 **Trim bench on Revision 2: the DC walk.** A later trim bench walked vin, load, code and
 temperature by DC sweeps from the settled transient state. On the Revision 2 circuit its very
 first point failed ("timestep too small", trouble with node xdut.fb, 60 of 63 runs in the CI run
