@@ -255,6 +255,16 @@ line pb by 33 mV for some 50 ns, so the push dropped. The switch's gate now foll
 have moved. pb then moves by 2 mV and Vout by under 2 mV (startup deck at tt, 10 pF, full range,
 run by hand on the schematic).
 
+**Boost hold on the drawn block (open).** On the extracted layout the hold costs sink current,
+because the block is redrawn around the new devices and every fast-path net gains 2 to 3 fF,
+and because the bench holds pu low, which leaves the pair's middle node (19 fF) on nb.
+fast_path_sink reads 38.3, 23.8 and 46.3 uA at tt, slow_cold and fast_hot against 53.9, 24.5
+and 70.2 uA before (signoff run of the boblet_diff configuration, extracted; DRC and LVS clean).
+A single hold device on nb driven by a NOR of pub and rel read 45.0, 24.2 and 59.8 uA, but one
+mismatch seed of servo_blk at 1 mA then lost its operating point (source stepping failed, the
+transient operating point stopped with the reset timer half charged) and diff_balance_1ma read
+0.262 uA, so the series pair stays.
+
 **Cycle after a load release at 10 pF (open).** The hold covers start-up only. A 20 mA pulse
 released with a 1 us edge at zero load, 10 pF, full range starts the same cycle, and it lasts
 (Vout 1.19 to 1.52 V for the 15 us that were simulated; startup deck with a load pulse, tt, run
