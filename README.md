@@ -10,7 +10,8 @@ output, which is the pass gate. A differentiator capacitor on the output drives 
 current amplifier that sinks current from the pass gate as the output falls and pushes into it
 as the output rises, so a fast loop answers a load edge beside the slow one. The current amplifier
 is class AB with a constant quiescent; a slow servo holds its push and sink in balance by nulling
-the OTA's output current, and a sink-only boost carries the large edge. The OTA's tail is
+the OTA's output current, and a sink-only boost carries the large edge. In the full range an edge
+detector on the output drives a push boost into the pass gate as the output rises fast. The OTA's tail is
 fixed, and a feed-forward output boost adds up to about 20 uA into the pass gate, either way,
 when the input error leaves a 60 mV dead zone.
 
@@ -38,7 +39,7 @@ out by a short script (ip/gen_div.tcl) beside it.
 | boblet_ldo | ip/boblet_ldo.spice | top level: wires the six blocks, nothing else |
 | boblet_bias | ip/boblet_bias.spice | cascoded NMOS tree from the 1 uA reference: vbp for the OTA tail, ibd for the differentiator; branches scaled by the range |
 | boblet_ota | ip/boblet_ota.spice | PMOS-input symmetric OTA, B = 1, fixed 4 / 1 uA tail; a boost pair on the same tail drives dead-zone current comparators and mirrors that sink or source about 20 uA (low range) into pg on an input error above about 60 mV |
-| boblet_diff | ip/boblet_diff.spice | Cf (2.28 pF full, 1.50 pF low) into a regulated class-AB common gate; sink through 1:1 PMOS and 1:6 NMOS mirrors, push through NMOS and 1:6 PMOS mirrors, 1.3 uA input quiescent; servo on the push quiescent from the OTA's replicas (srv), held in reset about 10 us after pu; sink-only boost |
+| boblet_diff | ip/boblet_diff.spice | Cf (2.28 pF full, 1.50 pF low) into a regulated class-AB common gate; sink through 1:1 PMOS and 1:6 NMOS mirrors, push through NMOS and 1:6 PMOS mirrors, 1.3 uA input quiescent; servo on the push quiescent from the OTA's replicas (srv), held in reset about 10 us after pu; sink-only boost, held off until the servo is released; edge detector and full-range rise boost |
 | boblet_pass | ip/boblet_pass.spice | ten 300 um x 0.5 um PMOS segments, nine behind PMOS source switches; 7 pF Miller cmim from pg to the drains; pg pull-up |
 | boblet_div | ip/boblet_div.spice | 2046-unit rppd string, 16 taps, NMOS mux tree (offset binary), compensating capacitors at fb, 30 uA bleed leg |
 | boblet_ctrl | ip/boblet_ctrl.spice | Schmitt inputs, soft start of the reference (tau 1.85 us), pull-up release timer, range sequence with 2 us ramps of the source switches |
@@ -61,31 +62,74 @@ range falls.
 
 ## Results
 
-No complete CI run of this circuit exists yet. The sign-off of 2026-12-24 on a clean clone was
-stopped after its trim and whole benches, because the trim bench took 300 to 680 s a run, and the
-remaining benches were then run with `signoff sim` at every corner of their rows. Figures come from
-the schematic, with boblet_bias and boblet_ota from their extracted layouts. Each unmet row is in
-signoff/pending with its figure; rows not listed below were not measured on this circuit.
+The figures below come from one CI run of `make test` on a clean clone (2026-12-25, 1753 s wall
+on 8 cores), with boblet_diff, boblet_pass, boblet_div and boblet_ctrl simulated from their
+schematics and boblet_bias and boblet_ota from their extracted layouts. The stab and loopgain
+rows come from a `signoff sim` run of those two benches straight after it, once the Tian probe's
+second copy had its own reference (design notes). That CI run itself ended SIGNOFF FAIL: its
+pending list still named rows that the run met, and its stab bench still shared the reference
+between the probe's two copies. signoff/pending now lists exactly the rows that these two runs
+missed, each with its figure.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| function_tt, function | at most 2.0 % | 0.93 % | whole, three corners | met |
-| vout_trim, vout_trim_mc | at most 2.0 % | no value on 60 of 63 runs | trim | missed |
-| undershoot_full / overshoot_full | at most 150 mV | 173.7 / 258.7 mV | tt | missed |
-| undershoot_low / overshoot_low | at most 150 mV | 165.4 / 298.9 mV | tt | missed |
-| iq_full / iq_low | at most 120 / 20 uA | 66.9 / 14.4 uA | tt | met |
-| startup_full / startup_low | at most 20 us | 30.7 / 31.0 us | slow_cold | missed |
-| startup_overshoot | at most 60 mV | 118.1 mV | fast_hot, 10 pF | missed |
-| range_switch | at most 40 mV | 456.2 mV | fast_hot, 10 pF | missed |
-| ota_saturation_noload | at least 0 mV | -160.7 mV | fast_hot | missed |
-| loop_gain_dc, ota_saturation, pass_saturation | | no value | slow_cold | missed |
-| ota_slew_fall / ota_slew_rise | at least 1 V/us | 1.46 / 1.42 V/us (schematic); met extracted in signoff/boblet_ota.toml | slow_cold | met |
-| bias_mirror_error | at most 5 % | 4.07 % | fast_hot, boblet_bias extracted | met |
-| fast_path_sink | at least 50 uA | 62.4 uA schematic, 24.5 uA extracted | slow_cold | met on the schematic, missed extracted |
+| function_tt, function | at most 2.0 % | 0.94 % | slow_cold | met |
+| vout_trim | at most 2.0 % | 0.62 % | fast_hot | met |
+| vout_trim_mc | at most 2.0 % | 5.64 %; 2 of 60 runs no value | fast_hot seed 3, -40 C, low range, 2 mA, 3.6 V | missed |
+| vout_untrimmed (stretch) | reported | -0.84 to +0.60 % over the seeds that ran | | printed |
+| pm_full | at least 45 deg | 63.5 deg; 4 of 24 runs no value | tt, 10 pF, 200 uA | missed (no value) |
+| pm_low | at least 45 deg | 73.7 deg | fast_hot, 100 pF, no load | met |
+| loop_minimum_phase_full / _low (own) | within 10 deg of 0 at 1 Hz | -0.93 / -2.43 deg; 4 full-range runs no value | | missed (no value) / met |
+| undershoot_full / overshoot_full | at most 150 mV | 187.1 / 136.2 mV | tt / fast_hot | missed / met |
+| undershoot_low / overshoot_low | at most 150 mV | 213.0 / 349.8 mV | slow_cold / fast_hot | missed |
+| iq_full / iq_low | at most 120 / 20 uA | 67.7 / 14.5 uA | tt | met |
+| loop_gain_dc | at least 40 dB | 88.3 dB | slow_cold, 1.8 V, 20 mA | met |
+| ota_saturation / pass_saturation | at least 0 mV | 131 / 262 mV | slow_cold, 1.8 V, 20 mA | met |
+| ota_saturation_noload (own) | at least 0 mV | 220 mV | fast_hot, no load | met |
+| startup_full / startup_low | at most 20 us | 30.7 / 31.1 us | slow_cold | missed |
+| startup_overshoot | at most 60 mV | 52.2 mV | fast_hot, 10 pF, low range | met |
+| range_switch | at most 40 mV | 425 mV | fast_hot, 100 pF | missed |
+| range_ready (own) | at most 150 mV | 143.5 mV | slow_cold | met |
+| fast_path_sign / fast_path_sink (own) | at most -10 mV / at least 50 uA | -216 mV / 61.4 uA | slow_cold | met on the schematic |
+| fast_path_sink, boblet_diff extracted | at least 50 uA | 23.1 uA | slow_cold | missed |
+| ota_slew_fall / ota_slew_rise (own) | at least 1 V/us | 1.42 / 1.49 V/us | slow_cold | met |
+| diff_balance_0ma / 1ma / 20ma (own) | sigma at most 0.12 / 0.19 / 0.68 uA | 0.042 / 0.175 uA / no value on 1 of 20 seeds | tt | met / met / missed |
+| diff_saturation_noload (own) | at least 0 mV | 133 mV | fast_hot | met |
+| settled-Vout rows (own) | at most 2 % | 1.32 % | step, iq, start-up and range switch | met |
+| trim_step_min / trim_step_max (own) | 0.9 to 1.1 % a code | 0.94 / 1.07 % | div_blk | met |
+| psrr_1k (stretch) | at least 40 dB | 44.9 dB | slow_cold | met, printed |
+| noise (stretch) | at most 80 uVrms | 286 uVrms | fast_hot | missed, printed |
+| bias_mirror_error (boblet_bias) | at most 5 % | 4.07 % | fast_hot, extracted | met |
 
-The three drawn blocks pass DRC and LVS in their kind-analog configurations (signoff/boblet_bias.toml,
-boblet_ota.toml, boblet_diff.toml), and layout/rules.py finds no LU.b or wide-metal spacing fault in
-any of them. doc/soa.md is the recorded SOA run at vin 3.6 V, fast_hot (schematic).
+The three drawn blocks pass DRC and LVS in their kind-analog configurations (signoff/boblet_bias.toml
+and boblet_ota.toml SIGNOFF PASS, boblet_diff.toml SIGNOFF OPEN on fast_path_sink), and
+layout/rules.py finds no LU.b or wide-metal spacing fault in any of them. doc/soa.md is the
+recorded SOA run at vin 3.6 V, fast_hot (schematic, an earlier circuit).
+
+## Sign-off time
+
+The CI run took 1753 s wall on 8 cores and 12985 CPU-seconds (12873 s user, 112 s system), or 216
+CPU-minutes against the 150 that a 2-core CI machine allows; signoff/pending holds that row. Each
+bench's share of the models configuration, from `make times` in that run:
+
+| bench | runs | seconds | mean a run | longest run | share |
+|---|---|---|---|---|---|
+| trim | 63 | 8192 | 130 | 190 | 64.6 % |
+| stab | 42 | 2312 | 55 | 491 | 18.2 % |
+| rangesw | 6 | 505 | 84 | 232 | 4.0 % |
+| servo_blk | 61 | 468 | 8 | 64 | 3.7 % |
+| startup | 24 | 407 | 17 | 23 | 3.2 % |
+| step | 6 | 182 | 30 | 38 | 1.4 % |
+| rangeload | 3 | 161 | 54 | 68 | 1.3 % |
+| noise | 3 | 94 | 31 | 45 | 0.7 % |
+| loopgain | 2 | 84 | 42 | 66 | 0.7 % |
+| psrr | 3 | 70 | 23 | 27 | 0.6 % |
+| whole | 3 | 55 | 18 | 19 | 0.4 % |
+| ota_blk | 3 | 53 | 18 | 18 | 0.4 % |
+| diff_blk | 3 | 50 | 17 | 18 | 0.4 % |
+| iq | 2 | 31 | 16 | 19 | 0.2 % |
+| div_blk | 3 | 10 | 3 | 4 | 0.1 % |
+| all | 227 | 12674 | | | 100 % |
 
 ## Running it
 
@@ -100,6 +144,9 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pend
 | `make test` | runs the unit tests of the bench measurements, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `signoff sim signoff/boblet.toml BENCH --corner tt` | runs one bench at one corner while you design |
 | `make divider` | types out ip/boblet_div.spice again from ip/gen_div.tcl |
+| `make layout`, `make rules`, `make plots` | draws the three blocks, measures their LU.b and wide-metal spacing, and redraws their pictures in doc/ |
+| `make soa`, `make crossings` | the recorded SOA run (doc/soa.md) and the crossings beyond the sign-off corners (doc/crossings.md) |
+| `make times` | each bench's runs and seconds in the last sign-off |
 
 CI (.ci/run) installs what it needs, runs `make test` with an empty HOME, and passes on
 SIGNOFF OPEN; SIGNOFF FAIL fails it.
@@ -109,7 +156,8 @@ SIGNOFF OPEN; SIGNOFF FAIL fails it.
 | path | contents |
 |---|---|
 | ip/ | the blocks, one subcircuit a file, and the divider's generator |
-| benches/ | ngspice decks (whole, step, iq, startup, rangesw, rangeload, stab, psrr, noise), the command benches trim.tcl and loopgain.tcl, block benches under benches/blocks/, their measurement library under benches/lib/ |
+| benches/ | ngspice decks (whole, step, iq, startup, rangesw, rangeload, stab, psrr, noise), the command benches trim.tcl, stab.tcl, settled.tcl, loopgain.tcl and soa.tcl, block benches under benches/blocks/, the crossings under benches/crossings/, their measurement library under benches/lib/, and times.tcl, which sums each bench's run time |
 | signoff/ | the sign-off configuration, the locked limits (an unchanged copy) and the pending list |
-| tests/ | unit tests of the measurement library |
-| doc/ | loop plan, review table, design review, design notes |
+| layout/ | the Magic Tcl script of each drawn block, their shared helpers, the EXTBlock step, the LU.b and wide-metal rule script and the plot script |
+| tests/ | tcltest cases of the measurement library, the SOA listing, the run-time report and the rule script; the planted faults that the sign-off applies (tests/faults/) |
+| doc/ | loop plan, review table, design review, design notes, the SOA record, the crossings record and the layout pictures |
