@@ -62,14 +62,10 @@ range falls.
 
 ## Results
 
-The figures below come from one CI run of `make test` on a clean clone (2026-12-25, 1753 s wall
-on 8 cores), with boblet_diff, boblet_pass, boblet_div and boblet_ctrl simulated from their
-schematics and boblet_bias and boblet_ota from their extracted layouts. The stab and loopgain
-rows come from a `signoff sim` run of those two benches straight after it, once the Tian probe's
-second copy had its own reference (design notes). That CI run itself ended SIGNOFF FAIL: its
-pending list still named rows that the run met, and its stab bench still shared the reference
-between the probe's two copies. signoff/pending now lists exactly the rows that these two runs
-missed, each with its figure.
+The figures below come from the last CI run, `make test` on a clean clone of the final commit
+(2026-12-25, 1598 s wall on 8 cores, SIGNOFF OPEN), with boblet_diff, boblet_pass, boblet_div
+and boblet_ctrl simulated from their schematics and boblet_bias and boblet_ota from their
+extracted layouts. Every missed row is in signoff/pending with its figure.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
@@ -108,28 +104,28 @@ recorded SOA run at vin 3.6 V, fast_hot (schematic, an earlier circuit).
 
 ## Sign-off time
 
-The CI run took 1753 s wall on 8 cores and 12985 CPU-seconds (12873 s user, 112 s system), or 216
-CPU-minutes against the 150 that a 2-core CI machine allows; signoff/pending holds that row. Each
-bench's share of the models configuration, from `make times` in that run:
+The last CI run took 1598 s wall on 8 cores and 11811 CPU-seconds (11703 s user, 108 s system),
+or 197 CPU-minutes against the 150 that a 2-core CI machine allows; signoff/pending holds that
+row. Each bench's share of the models configuration, from `make times` in that run:
 
 | bench | runs | seconds | mean a run | longest run | share |
 |---|---|---|---|---|---|
-| trim | 63 | 8192 | 130 | 190 | 64.6 % |
-| stab | 42 | 2312 | 55 | 491 | 18.2 % |
-| rangesw | 6 | 505 | 84 | 232 | 4.0 % |
-| servo_blk | 61 | 468 | 8 | 64 | 3.7 % |
-| startup | 24 | 407 | 17 | 23 | 3.2 % |
-| step | 6 | 182 | 30 | 38 | 1.4 % |
-| rangeload | 3 | 161 | 54 | 68 | 1.3 % |
-| noise | 3 | 94 | 31 | 45 | 0.7 % |
-| loopgain | 2 | 84 | 42 | 66 | 0.7 % |
-| psrr | 3 | 70 | 23 | 27 | 0.6 % |
-| whole | 3 | 55 | 18 | 19 | 0.4 % |
-| ota_blk | 3 | 53 | 18 | 18 | 0.4 % |
-| diff_blk | 3 | 50 | 17 | 18 | 0.4 % |
-| iq | 2 | 31 | 16 | 19 | 0.2 % |
-| div_blk | 3 | 10 | 3 | 4 | 0.1 % |
-| all | 227 | 12674 | | | 100 % |
+| trim | 63 | 7910 | 126 | 180 | 69.3 % |
+| stab | 42 | 1887 | 45 | 360 | 16.5 % |
+| rangesw | 6 | 369 | 62 | 168 | 3.2 % |
+| servo_blk | 61 | 330 | 5 | 44 | 2.9 % |
+| startup | 24 | 290 | 12 | 19 | 2.5 % |
+| step | 6 | 160 | 27 | 33 | 1.4 % |
+| rangeload | 3 | 113 | 38 | 48 | 1.0 % |
+| whole | 3 | 67 | 22 | 27 | 0.6 % |
+| loopgain | 2 | 64 | 32 | 49 | 0.6 % |
+| psrr | 3 | 58 | 19 | 24 | 0.5 % |
+| noise | 3 | 56 | 19 | 25 | 0.5 % |
+| ota_blk | 3 | 41 | 14 | 14 | 0.4 % |
+| diff_blk | 3 | 40 | 13 | 14 | 0.4 % |
+| iq | 2 | 30 | 15 | 18 | 0.3 % |
+| div_blk | 3 | 6 | 2 | 2 | 0.1 % |
+| all | 227 | 11421 | | | 100 % |
 
 ## Running it
 

@@ -4,8 +4,8 @@ Each finding of the design review (design_review.rst) is closed by a test or a r
 gives, for each, the test, its figure, the run that made it and the status. "CI" is the
 `signoff run` of the last CI run named in the README, on boblet_diff, boblet_pass, boblet_div and
 boblet_ctrl from their schematics and boblet_bias and boblet_ota from their extracted layouts.
-"stab rerun" is a `signoff sim` run of the stab and loopgain benches straight after it, on the
-same netlists, once the probe's two copies had references of their own.
+"stab rerun" is a `signoff sim` run of the stab and loopgain benches on the same netlists once
+the probe's two copies had references of their own; the last CI run gave the same stab figures.
 
 | id | test or run | figure | run | status |
 |---|---|---|---|---|
@@ -18,7 +18,7 @@ same netlists, once the probe's two copies had references of their own.
 | R7 | startup_overshoot at 10 and 100 pF; startup_settled (own row); startup rows | overshoot 52.2 mV worst; settled within 0.64 %; start-up 30.7 us full, 31.1 us low (slow_cold) | CI | overshoot closed; start-up time open |
 | R8 | a recorded SOA run at vin 3.6 V, fast_hot | doc/soa.md | `make soa`, schematic of an earlier circuit | recorded, not rerun on this circuit |
 | R9 | trim_step_min and trim_step_max (own rows on div_blk, all 16 codes) | 0.94 to 1.07 % a code, three corners | CI | closed on the schematic |
-| R10 | CI's sign-off time in the README | 1753 s wall on 8 cores | CI | see R22 |
+| R10 | CI's sign-off time in the README | 1598 s wall on 8 cores | CI | see R22 |
 | S1 | vout_trim_mc: code held at 1 mA, judged at 0 to 20 mA over vin and temperature, 20 seeds | 5.64 % worst (seeds 3 and 7 at -40 C, low range, 2 mA, 3.6 V); 2 of 60 runs no value | CI | open |
 | S2 | range_ready (own row) | 143.5 mV (slow_cold) | CI | closed on the schematic |
 | R11 | diff_balance_0ma, _1ma, _20ma (own rows, sigma over 20 seeds at tt); vout_trim_mc | 0.042 / 0.175 uA sigma (limits 0.12 / 0.19); at 20 mA seed 2 gives no value; vout_trim_mc as S1 | CI | open: one seed gives no value |
@@ -32,4 +32,4 @@ same netlists, once the probe's two copies had references of their own.
 | R19 | pole table in doc/loop-plan.md beside pm_full and pm_low | worst fast-path lag 127 deg against the 125 deg budget (loop plan) | loop plan; CI | open: 2 deg over the budget |
 | R20 | diff_saturation_noload (own row) | 133 mV (fast_hot) | CI | closed on the schematic |
 | R21 | fast_path_sink | as R4 | CI | as R4 |
-| R22 | CI's wall and CPU time and each bench's share in the README | 216 CPU-minutes (limit 150), trim 64.6 % of the bench time | CI | open |
+| R22 | CI's wall and CPU time and each bench's share in the README | 197 CPU-minutes (limit 150), trim 69.3 % of the bench time | CI | open |
