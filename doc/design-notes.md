@@ -504,6 +504,19 @@ held walk steps vin through 3.6, 3.0, 2.4 and 1.8 V at each range and load, once
 temperature. Each judged value is the mean of the last 0.5 us of its step. A run takes about
 80 s at tt.
 
+**Loop gain written without names.** The stab deck's analysis wrote its loop gain with
+`wrdata` but without `set wr_vecnames`, so the measurement found no column and every stab run of
+the CI run of 2026-12-24 gave no value. The deck now sets the vector names before writing.
+
+**Start-up that cycles, read as an overshoot.** At zero load and 10 pF the regulator cycled
+between about 1.27 and 1.50 V after start-up, and the start-up bench reported it as a 110 to
+135 mV overshoot against the mean of the cycle. The bench now prints the farthest excursion from
+1.200 V in its final window, judged by the own row startup_settled (at most 2 %).
+
+**Measure tests after the exit.** New cases appended to tests/measure.test sat after its
+`exit`, so they never ran and one wrong expected value went unseen. The cleanup and exit are
+now the file's last lines.
+
 **Shared reference in the Tian probe.** With boblet_ota extracted, the stab bench read phase
 margins of -46 to -112 deg at zero load at every corner, with the phase rising by up to 250 deg
 above 1 Hz. The two copies of the regulator shared the vref pin behind its 10 kohm, and the
