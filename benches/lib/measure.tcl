@@ -470,26 +470,41 @@ wrdata $values all
         error "no settled value of $output"
     }
 
+    # With the sign-off's shunt of 1e12 ohm the first Newton step from these
+    # nodesets can give NaN at every node, and ngspice's transient-op fallback
+    # then stops with the servo still in reset (slow_cold, full range, no
+    # load: 1.149 V against 1.201 V). A 1e15 ohm shunt converges there at
+    # once, so it is the second try.
     set deck [file join $folder $name.sp]
-    set handle [open $deck w]
-    puts $handle "$analysis
+    foreach shunt {{} {option rshunt=1e15}} {
+        set handle [open $deck w]
+        puts $handle "$analysis
 * the settled state of the transient
 [join [measure::twin_nodesets $nodesets $twin] \n]
 .control
 set num_threads=1
+$shunt
 op
 let settle_output = v($output)
 echo vout_op_v = \$&settle_output
 $control
 .endc
 .end"
-    close $handle
-    set text [measure::run_ngspice $folder $deck $may_fail]
-    set op [measure::figure [measure::figures $text] vout_op_v]
-    if {abs($op - $settled) > 0.01*abs($settled) + 1e-3} {
-        error "the operating point puts $output at $op V, not at the settled $settled V"
+        close $handle
+        if {[catch {measure::run_ngspice $folder $deck $may_fail} text]} {
+            set problem $text
+        } else {
+            set op [measure::figure [measure::figures $text] vout_op_v]
+            if {abs($op - $settled) <= 0.01*abs($settled) + 1e-3} {
+                return $text
+            }
+            set problem "the operating point puts $output at $op V, not at the settled $settled V"
+        }
+        if {$shunt ne ""} {
+            error $problem
+        }
+        puts "$name: $problem; the operating point is sought again with a 1e15 ohm shunt"
     }
-    return $text
 }
 
 # A PWL source text for a level that starts at INITIAL and moves to each
