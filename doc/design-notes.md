@@ -616,6 +616,22 @@ The test now looks at drain, source and gate, and leaves out devices whose drain
 one net (tests/measure.test). The extracted OTA then reads 131 mV at slow_cold, 20 mA and
 220 mV at fast_hot with no load (`signoff sim`).
 
+**Operating point from the settled state.** Four stab points gave no value in the last CI run:
+full range with no load at slow_cold (the operating point landed at 1.149 V against the settled
+1.198 V) and full range at 2 mA at tt (no operating point). In each, ngspice's first Newton step
+from the nodesets gives NaN at every node, gmin and source stepping fail, and its transient
+operating point either collapses its timestep or runs only 10 us from zero, where the servo's
+reset timer has not released (dl at 0.52 V, rel low). A 1.5 ms transient of the same circuit stays
+at 1.2006 V, so 1.149 V is no equilibrium. The fault follows the 1e12 ohm shunt of the sign-off
+options: with 1e15 ohm the same decks converge at once and read the same loop (101.09 against
+101.09 degrees at tt, 100 pF, 20 mA, where both converge), while with the shunt left out entirely
+ngspice stops on NaN again. The shunt is not changed for every bench, because servo_blk at tt then
+found non-stationary operating points for two seeds at no load (pg drifting 210 and 253 nA in
+2 us). The settled analyses (stab, loopgain, psrr, noise) seek the operating point again with a
+1e15 ohm shunt when the first one fails or lies more than 1 % from the settled Vout. The slow_cold
+point then reads 108.1 degrees at 100 pF and 113.8 degrees at 10 pF, and the tt 2 mA points 97.2
+and 101.1 degrees (`signoff sim stab`, schematic diff).
+
 ## Layout
 
 **Guard rings that abut.** The first layout of boblet_bias gave every device the generator's
