@@ -624,8 +624,8 @@ operating point either collapses its timestep or runs only 10 us from zero, wher
 reset timer has not released (dl at 0.52 V, rel low). A 1.5 ms transient of the same circuit stays
 at 1.2006 V, so 1.149 V is no equilibrium. The fault follows the 1e12 ohm shunt of the sign-off
 options: with 1e15 ohm the same decks converge at once and read the same loop (101.09 against
-101.09 degrees at tt, 100 pF, 20 mA, where both converge), while with the shunt left out entirely
-ngspice stops on NaN again. The shunt is not changed for every bench, because servo_blk at tt then
+101.09 degrees at tt, 100 pF, 20 mA, where both converge), and so do they with no shunt in the
+options at all. The shunt is not changed for every bench, because servo_blk at tt then
 found non-stationary operating points for two seeds at no load (pg drifting 210 and 253 nA in
 2 us). The settled analyses (stab, loopgain, psrr, noise) seek the operating point again with a
 1e15 ohm shunt when the first one fails or lies more than 1 % from the settled Vout. The slow_cold
