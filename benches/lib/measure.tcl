@@ -471,12 +471,13 @@ wrdata $values all
     }
 
     # With the sign-off's shunt of 1e12 ohm the first Newton step from these
-    # nodesets can give NaN at every node, and ngspice's transient-op fallback
-    # then stops with the servo still in reset (slow_cold, full range, no
-    # load: 1.149 V against 1.201 V). A 1e15 ohm shunt converges there at
-    # once, so it is the second try.
+    # nodesets can give NaN at every node, and ngspice's fallbacks then take
+    # minutes and stop with the servo still in reset (slow_cold, full range,
+    # no load: 1.149 V against 1.201 V) or fail. A 1e15 ohm shunt converges
+    # there at once and reads the same loop where both converge, so it is
+    # tried first and the sign-off's own shunt second.
     set deck [file join $folder $name.sp]
-    foreach shunt {{} {option rshunt=1e15}} {
+    foreach shunt {{option rshunt=1e15} {}} {
         set handle [open $deck w]
         puts $handle "$analysis
 * the settled state of the transient
@@ -500,10 +501,10 @@ $control
             }
             set problem "the operating point puts $output at $op V, not at the settled $settled V"
         }
-        if {$shunt ne ""} {
+        if {$shunt eq ""} {
             error $problem
         }
-        puts "$name: $problem; the operating point is sought again with a 1e15 ohm shunt"
+        puts "$name: $problem; the operating point is sought again with the sign-off's shunt"
     }
 }
 

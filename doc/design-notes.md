@@ -627,8 +627,11 @@ options: with 1e15 ohm the same decks converge at once and read the same loop (1
 101.09 degrees at tt, 100 pF, 20 mA, where both converge), and so do they with no shunt in the
 options at all. The shunt is not changed for every bench, because servo_blk at tt then
 found non-stationary operating points for two seeds at no load (pg drifting 210 and 253 nA in
-2 us). The settled analyses (stab, loopgain, psrr, noise) seek the operating point again with a
-1e15 ohm shunt when the first one fails or lies more than 1 % from the settled Vout. The slow_cold
+2 us). The settled analyses (stab, loopgain, psrr, noise) now seek the operating point with a 1e15 ohm
+shunt first, and again with the sign-off's own when that one fails or lies more than 1 % from the
+settled Vout. At tt the 14 stab points read as in the last CI run within 0.02 degrees, psrr_1k
+51.27 against 51.28 dB and noise 269.8 against 269.8 uVrms, and stab takes 19 s a point against
+45 s, since the fallbacks that failed took up to 6 minutes. The slow_cold
 point then reads 108.1 degrees at 100 pF and 113.8 degrees at 10 pF, and the tt 2 mA points 97.2
 and 101.1 degrees (`signoff sim stab`, schematic diff).
 
