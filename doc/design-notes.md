@@ -265,11 +265,15 @@ mismatch seed of servo_blk at 1 mA then lost its operating point (source steppin
 transient operating point stopped with the reset timer half charged) and diff_balance_1ma read
 0.262 uA, so the series pair stays.
 
-**Cycle after a load release at 10 pF (open).** The hold covers start-up only. A 20 mA pulse
-released with a 1 us edge at zero load, 10 pF, full range starts the same cycle, and it lasts
-(Vout 1.19 to 1.52 V for the 15 us that were simulated; startup deck with a load pulse, tt, run
-by hand on the schematic). No bench covers this case, since the step rows use 100 pF. The cure
-lies in the sink boost or in the OTA's source boost, not in the servo.
+**Release at 10 pF (open).** The hold covers start-up only. A 20 mA load released with a 1 us edge
+to no load at 10 pF starts the same cycle, and it lasts: Vout peaks at 1.606 V and is still 20.6 %
+off 1.200 V 9 to 14 us after the release in the full range, and in the low range, after 2 mA,
+it peaks at 1.635 V and is 25.1 % off in the same window (`signoff sim step`, tt, schematic diff,
+10 pF, no load left). With 100 pF the same windows read 0.55 and 0.69 %. With 10 pF the output
+rises 2 V/us for every 20 mA the pass device carries beyond the load, and afterwards only the
+bleed and the sink path discharge it. The step bench now watches Vout until 60 us, and the rows
+release_settled_full and release_settled_low judge that window. The cure lies in the sink boost or
+in the OTA's source boost, not in the servo.
 
 **Loop gain at zero load with the OTA extracted.** With the extracted OTA the stab bench reads a
 loop gain that is not minimum-phase at zero load (phase +43 degrees at 100 Hz and +246 degrees at
