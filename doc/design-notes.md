@@ -271,9 +271,15 @@ off 1.200 V 9 to 14 us after the release in the full range, and in the low range
 it peaks at 1.635 V and is 25.1 % off in the same window (`signoff sim step`, tt, schematic diff,
 10 pF, no load left). With 100 pF the same windows read 0.55 and 0.69 %. With 10 pF the output
 rises 2 V/us for every 20 mA the pass device carries beyond the load, and afterwards only the
-bleed and the sink path discharge it. The step bench now watches Vout until 60 us, and the rows
-release_settled_full and release_settled_low judge that window. The cure lies in the sink boost or
-in the OTA's source boost, not in the servo.
+bleed and the sink path discharge it. Probes of the full-range case show a cycle of about 0.2 us. With the pass
+device off, the bleed pulls Vout down at several V/us, which the sink-only boost takes for a load
+edge: nb rises to 0.79 V, pg falls from 3.29 to 2.7 V, the pass device turns on hard and Vout
+climbs back to 1.5 V, while the OTA's rise boost (risegate down to 2.4 V) drives pg up again. The
+boost reacts to the slope of Vout alone and so fires while Vout is 0.3 V above its target. With
+10 pF a real load edge falls just as fast, so no slope threshold separates the two. The sink
+boost needs a level condition, for instance the OTA's rise detector holding it off while Vout is
+above target. The step bench now watches Vout until 60 us, and the rows release_settled_full and
+release_settled_low judge that window.
 
 **Loop gain at zero load with the OTA extracted.** With the extracted OTA the stab bench reads a
 loop gain that is not minimum-phase at zero load (phase +43 degrees at 100 Hz and +246 degrees at
