@@ -272,7 +272,7 @@ it peaks at 1.635 V and is 25.1 % off in the same window (`signoff sim step`, tt
 10 pF, no load left). With 100 pF the same windows read 0.55 and 0.69 %. With 10 pF the output
 rises 2 V/us for every 20 mA the pass device carries beyond the load, and afterwards only the
 bleed and the sink path discharge it. Probes of the full-range case show a cycle of about 0.2 us. With the pass
-device off, the bleed pulls Vout down at several V/us, which the sink-only boost takes for a load
+device off, Vout falls at up to 3.7 V/us into 10 pF, which the sink-only boost takes for a load
 edge: nb rises to 0.79 V, pg falls from 3.29 to 2.7 V, the pass device turns on hard and Vout
 climbs back to 1.5 V, while the OTA's rise boost (risegate down to 2.4 V) drives pg up again. The
 boost reacts to the slope of Vout alone and so fires while Vout is 0.3 V above its target. With
