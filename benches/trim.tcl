@@ -23,26 +23,31 @@ set drift_limit_pct 0.05
 # with en high does not converge, not even from the nodesets of its settled
 # state (the servo's integrator and the two Schmitt triggers), so each point
 # is a plateau of a transient, read once it has settled.
-#   settle: at each temperature, enabled at 3.3 V, 1 mA, full range and code
-#     0; the state at 80 us is kept, then the low range, whose state is kept
-#     120 us after the switch. A deck that starts from the state of another
-#     temperature rings for tens of us (ff at -40 C).
-#   search: from the kept full-range state, one deck a code, the code applied
-#     at once. The code that cancels the untrimmed error is tried with its two
-#     neighbours, and the search goes on until both neighbours of the best
-#     have been tried, so with monotonic taps the pick is the code nearest
-#     1.200 V.
+#   settle: at 27 C, enabled at 3.3 V, 1 mA, full range and code 0; the
+#     state at 80 us is kept, then the low range, whose state is kept 120 us
+#     after the switch. Nearly all of a settling deck's time points lie at
+#     the enable and range edges, so these are passed once, at 27 C only.
+#   search: from the kept full-range state, the codes to try in turn in one
+#     deck, 30 us for the first and 40 us for each later one. The code that cancels the untrimmed error is tried
+#     with its two neighbours, and the search goes on until both neighbours
+#     of the best have been tried, so with monotonic taps the pick is the
+#     code nearest 1.200 V.
 #     (div_blk judges the steps of all 16 taps.)
 #   hold: for each of 27, -40 and 85 C and each range, a deck started from the
-#     kept state of that temperature and range, the picked code applied at
-#     once; vin and load then walk the corners of the specification's box.
+#     kept 27 C state of that range, the picked code applied at once; vin and
+#     load then walk the corners of the specification's box. Away from 27 C
+#     the deck starts from an operating point at its own temperature (see
+#     moved below) and holds its first plateau 40 us longer.
 # Vout is monotonic in vin and in the load, so the corners of the box bound it.
-# Every deck after the first starts from .ic on every node. The settling
-# decks pass the Schmitt triggers of enable and range, where the timestep
-# often collapses ("trouble with node vref"), so they run at the sign-off's
-# reltol 1e-4 with steps of up to 1 us, first with gear and then with trap
-# where gear collapses, and last with gear and steps of up to 0.1 us, as the
-# start-up bench runs.
+# Every deck at 27 C after the first starts from .ic on every node. The
+# settling decks pass the Schmitt triggers of enable and range, where the
+# timestep often collapses ("trouble with node vref"). They take trapezoidal
+# steps of up to 1 us, at reltol 1e-3 first, then at the sign-off's 1e-4, then
+# with gear at 1e-4, and last with gear and steps of up to 0.1 us. Against
+# trap at 1e-4, trap at 1e-3 moves the code 0 level of the full range by
+# 0.0006 % and that of the low range by under 1 uV (27 C, tt) in 60 % of the
+# time, and trap at 1e-4 gives gear's levels to 1 uV (tt and slow_cold) in
+# three quarters of gear's time. Gear collapses at fast_hot's enable edge.
 # The search and held decks pass no Schmitt trigger. They take trapezoidal
 # steps of up to 2 us at reltol 1e-3, which moves the levels by under
 # 0.005 % against 1e-4 (27 C, tt) for a quarter of the time points, and run
@@ -50,6 +55,9 @@ set drift_limit_pct 0.05
 set full_at 80e-6
 set low_at 120e-6
 set search_end 30e-6
+# a code after the first in a search deck starts up to two codes away, so it
+# holds 10 us longer
+set search_later 40e-6
 
 # hold walks: the corners of the box in the order walked, {vin load label}.
 # The code changes first, then each corner is reached by
@@ -72,8 +80,10 @@ set walks {
     }
 }
 set ramp 50e-6
-# first plateau, and each later plateau after its ramp, by range
+# first plateau, and each later plateau after its ramp, by range; a deck away
+# from 27 C holds its first plateau TEMPERATURE_SETTLE longer
 set first_plateau {1 20e-6 0 30e-6}
+set temperature_settle 40e-6
 set plateau {1 60e-6 0 160e-6}
 
 # the bits of a two's complement code k as levels 0 or 1, trim3 first
@@ -120,11 +130,7 @@ Bload vsns 0 I = V(loadset)*min(1, max(0, V(vsns)/0.2))"
 # timestep no longer collapses; an error if ngspice fails or says it did
 proc simulate {name temp circuit extra control {tries {{trap 1e-3 2u} {trap 1e-4 2u} {gear 1e-4 2u}}}} {
     global env folder
-    set file [file join $folder $name.sp]
-    foreach try $tries {
-        lassign $try method reltol tmax
-        set handle [open $file w]
-        puts $handle "BOBLET trim $name
+    set text "BOBLET trim $name
 $circuit
 .include $env(SIGNOFF_NETLIST)
 .include $env(SIGNOFF_HEADER)
@@ -133,32 +139,15 @@ $circuit
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-option temp=$temp method=$method reltol=$reltol
-[string map [list TMAX $tmax] [join $control \n]]
+option temp=$temp method=METHOD reltol=RELTOL
+[join $control \n]
 .endc
 .end"
-        close $handle
-        if {![catch {measure::run_ngspice $folder $file} message]} {
-            return
-        }
-        if {$try eq [lindex $tries end] || ![regexp -nocase {timestep too small} [read_log $name]]} {
-            error $message
-        }
-        puts "trim: $name collapsed its timestep with $method at reltol $reltol and steps up to $tmax, run again"
-    }
-}
-
-# the error lines of a deck's last run
-proc read_log {name} {
-    global folder
-    set text ""
-    foreach part {log err} {
-        if {![catch {open [file join $folder $name.$part]} handle]} {
-            append text [read $handle]
-            close $handle
-        }
-    }
-    return $text
+    set settings [lmap try $tries {
+        lassign $try method reltol tmax
+        list METHOD $method RELTOL $reltol TMAX $tmax
+    }]
+    measure::run_tries $folder [file join $folder $name.sp] $text $settings
 }
 
 # a file that a deck wrote, read and removed
@@ -183,6 +172,7 @@ proc level {rows at label} {
     lassign [measure::plateau $rows $at $span] vout drift
     set drift_pct [expr {abs($drift)/$target*100.0}]
     lappend drifts $drift_pct
+    puts "trim: $label: [format %.6f $vout] V, drift [format %.4f $drift_pct] %"
     if {$drift_pct > $drift_limit_pct} {
         fail "$label: Vout ([format %.4f $vout] V) still moved [format %.3f $drift_pct] % in the last [expr {$span*1e6}] us of its plateau"
     }
@@ -191,26 +181,26 @@ proc level {rows at label} {
 set drifts {}
 
 # --- settle
-# two decks a temperature, so that a deck run again for a collapsed timestep
-# repeats one event only: enable into the full range, then from its state the
-# switch to the low range. Returns the code 0 level of the full range.
-proc settle {temp} {
+# two decks, so that a deck run again for a collapsed timestep repeats one
+# event only: enable into the full range, then from its state the switch to
+# the low range. Keeps the state of each range and returns the code 0 level of
+# the full range.
+proc settle {} {
     global full_at low_at edge folder states
-    puts "trim: settling at $temp C, 3.3 V, 1 mA and code 0, full range for [expr {$full_at*1e6}] us, then low range for [expr {$low_at*1e6}] us"
+    puts "trim: settling at 27 C, 3.3 V, 1 mA and code 0, full range for [expr {$full_at*1e6}] us, then low range for [expr {$low_at*1e6}] us"
+    set tries {{trap 1e-3 1u} {trap 1e-4 1u} {gear 1e-4 1u} {gear 1e-4 0.1u}}
+    set code {"dc 0" "dc 0" "dc 0" "dc 0"}
     set steps [list \
-        start [circuit 3.3 [measure::pwl 0 {{1e-6 1}} $edge] "dc 1" "dc 1m" {"dc 0" "dc 0" "dc 0" "dc 0"}] $full_at {} 1 "full range" \
-            {{gear 1e-4 1u} {trap 1e-4 1u} {gear 1e-4 0.1u}} \
-        low [circuit 3.3 "dc 1" [measure::pwl 1 {{0.1e-6 0}} $edge] "dc 1m" {"dc 0" "dc 0" "dc 0" "dc 0"}] $low_at ics 0 "low range" \
-            {{gear 1e-4 1u} {trap 1e-4 1u} {gear 1e-4 0.1u}}]
-    foreach {part circuit end from range label tries} $steps {
-        set name $part[string map {- m} $temp]
-        set extra [expr {$from eq "" ? {} : [concat [list "* the state kept in the full range"] [dict get $states $temp.1]]}]
+        start [circuit 3.3 [measure::pwl 0 {{1e-6 1}} $edge] "dc 1" "dc 1m" $code] $full_at 1 "full range" \
+        low [circuit 3.3 "dc 1" [measure::pwl 1 {{0.1e-6 0}} $edge] "dc 1m" $code] $low_at 0 "low range"]
+    foreach {name circuit end range label} $steps {
+        set extra [expr {$range ? {} : [concat [list "* the state kept in the full range"] [dict get $states 1]]}]
         set control [list "save allv" "tran 0.5u [format %g $end] 0 TMAX" "linearize" "wrdata [file join $folder $name.txt] all"]
         if {[catch {
-            simulate $name $temp $circuit $extra $control $tries
+            simulate $name 27 $circuit $extra $control $tries
             set text [written $name.txt]
-            dict set states $temp.$range [lmap line [measure::nodesets $text $end] {string map {.nodeset .ic} $line}]
-            set vout [level [measure::column $text vsns] [expr {$end - 0.5e-6}] "$temp C, code 0, $label"]
+            dict set states $range [lmap line [measure::nodesets $text $end] {string map {.nodeset .ic} $line}]
+            set vout [level [measure::column $text vsns] [expr {$end - 0.5e-6}] "27 C, code 0, $label"]
             if {$range} {
                 set full $vout
             }
@@ -221,25 +211,41 @@ proc settle {temp} {
     return $full
 }
 set states [dict create]
-set untrimmed [settle 27]
+set untrimmed [settle]
 # a regulator that has not started has no code to pick
 if {abs($untrimmed/$target - 1.0) > 0.1} {
     fail "Vout is [format %.4f $untrimmed] V [expr {$full_at*1e6}] us after enable at 27 C: the regulator has not started"
 }
 
 # --- search
-proc try_code {k} {
-    global states edge search_end folder outputs
-    if {[dict exists $outputs $k]} return
-    set sources [lmap bit [bits $k] {measure::pwl 0 [list [list 0.1e-6 $bit]] $edge}]
+# one deck for the codes not yet tried, each applied in turn and read at the
+# end of its plateau; one deck fewer saves the 1.1 s that ngspice takes to
+# read the models
+proc try_codes {codes} {
+    global states edge search_end search_later folder outputs
+    set codes [lmap k $codes {expr {[dict exists $outputs $k] ? [continue] : $k}}]
+    if {![llength $codes]} return
+    set events {{} {} {} {}}
+    set ends {}
+    set end 0
+    foreach k $codes {
+        foreach index {0 1 2 3} bit [bits $k] {
+            lset events $index [concat [lindex $events $index] [list [list [expr {$end + 0.1e-6}] $bit]]]
+        }
+        set end [expr {$end + ($end == 0 ? $search_end : $search_later)}]
+        lappend ends $end
+    }
+    set sources [lmap bit_events $events {measure::pwl 0 $bit_events $edge}]
     set circuit [circuit 3.3 "dc 1" "dc 1" "dc 1m" $sources]
-    set name search[string map {- m} $k]
-    set control [list "save v(vsns)" "tran 0.5u [format %g $search_end] 0 TMAX" \
+    set name search[string map {- m} [join $codes _]]
+    set control [list "save v(vsns)" "tran 0.5u [format %g $end] 0 TMAX" \
         "linearize v(vsns)" "wrdata [file join $folder $name.txt] v(vsns)"]
     if {[catch {
-        simulate $name 27 $circuit [concat [list "* the state kept at code 0"] [dict get $states 27.1]] $control
+        simulate $name 27 $circuit [concat [list "* the state kept at code 0"] [dict get $states 1]] $control
         set rows [measure::column [written $name.txt] v(vsns)]
-        dict set outputs $k [level $rows [expr {$search_end - 0.5e-6}] "code $k"]
+        foreach k $codes at $ends {
+            dict set outputs $k [level $rows [expr {$at - 0.5e-6}] "code $k"]
+        }
     } message]} {
         fail $message
     }
@@ -247,19 +253,17 @@ proc try_code {k} {
 set outputs [dict create 0 $untrimmed]
 set guess [expr {max(-8, min(7, round(-($untrimmed/$target - 1.0)*100.0)))}]
 puts "trim: untrimmed [format %+.3f [expr {($untrimmed/$target - 1.0)*100.0}]] %, trying code $guess and its neighbours"
-foreach k [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] {
-    if {$k >= -8 && $k <= 7} {
-        try_code $k
-    }
-}
+try_codes [lmap k [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] {
+    expr {$k >= -8 && $k <= 7 ? $k : [continue]}
+}]
 while 1 {
     lassign [measure::pick_code $outputs $target] code trimmed_error
     set above [expr {$code + 1}]
     set below [expr {$code - 1}]
     if {$above <= 7 && ![dict exists $outputs $above]} {
-        try_code $above
+        try_codes [list $above]
     } elseif {$below >= -8 && ![dict exists $outputs $below]} {
-        try_code $below
+        try_codes [list $below]
     } else {
         break
     }
@@ -267,13 +271,46 @@ while 1 {
 puts "trim: code $code picked ([format %+.3f $trimmed_error] % at the search point, [dict size $outputs] codes tried)"
 
 # --- hold
+# The kept 27 C state for a deck at another temperature. Released from .ic on
+# every node, that state rings for tens of us, and at fast_hot seed 9, -40 C,
+# it threw the loop into a cycle between 1.22 and 1.51 V that collapsed the
+# timestep. So only the nodes that an operating point cannot settle stay
+# pinned by .ic: the latches and timers of the control block, and the servo's
+# integrator and reset timer. Every other node becomes a .nodeset, from which
+# the operating point finds the loop at the new temperature. Pinning the whole
+# control block, or the Schmitt triggers' inner nodes as well, doubles the
+# time that gmin stepping takes at -40 C.
+proc moved {state} {
+    set pinned {
+        xdut.xctrl.en_b xdut.xctrl.range_b xdut.xctrl.pu_ready_b xdut.xctrl.hold_b xdut.xctrl.ramp_b
+        xdut.xctrl.pu_timer xdut.xctrl.hold_timer xdut.xctrl.start_timer
+        xdut.xdiff.sv xdut.xdiff.dl xdut.xdiff.rel xdut.xdiff.relb
+    }
+    set result {}
+    set found {}
+    foreach line $state {
+        if {![regexp {^\.ic v\(([^)]+)\)=(\S+)$} $line -> node value]} {
+            error "garbled kept state '$line'"
+        }
+        if {$node in $pinned} {
+            lappend result $line
+            lappend found $node
+        } else {
+            lappend result ".nodeset v($node)=$value"
+        }
+    }
+    foreach node $pinned {
+        if {$node ni $found} {
+            error "the kept state has no node $node to pin"
+        }
+    }
+    return $result
+}
+
 set held [list [dict get $outputs $code]]
 set where [list "the search point"]
 set code_sources [lmap bit [bits $code] {measure::pwl 0 [list [list 0.1e-6 $bit]] $edge}]
 foreach temp {27 -40 85} {
-    if {$temp != 27} {
-        settle $temp
-    }
     foreach range {1 0} {
         set walk [dict get $walks $range]
         set vin_events {}
@@ -281,6 +318,9 @@ foreach temp {27 -40 85} {
         set reads {}
         set last {3.3 1e-3}
         set time [dict get $first_plateau $range]
+        if {$temp != 27} {
+            set time [expr {$time + $temperature_settle}]
+        }
         foreach corner $walk {
             lassign $corner vin load
             if {$vin != [lindex $last 0]} {lappend vin_events [list $time $vin]}
@@ -297,7 +337,15 @@ foreach temp {27 -40 85} {
         set control [list "save v(vsns)" "tran 0.5u [format %g $end] 0 TMAX" \
             "linearize v(vsns)" "wrdata [file join $folder $name.txt] v(vsns)"]
         if {[catch {
-            simulate $name $temp $circuit [concat [list "* the state kept from the search"] [dict get $states $temp.$range]] $control
+            if {$temp == 27} {
+                set state [concat [list "* the state kept at 27 C"] [dict get $states $range]]
+            } else {
+                set state [concat [list "* the state kept at 27 C, the analog nodes as guesses"] [moved [dict get $states $range]]]
+            }
+            set text [simulate $name $temp $circuit $state $control]
+            if {$temp != 27 && [llength [measure::fallbacks $text]]} {
+                error "$name: the operating point at $temp C needed a fallback ([join [measure::fallbacks $text] {; }]), so its latches may not hold the kept state"
+            }
             set rows [measure::column [written $name.txt] v(vsns)]
             foreach corner $walk at $reads {
                 set label "$temp C, [lindex $corner 2]"

@@ -277,10 +277,15 @@ test loop-14 {unequal lists fail} -body {
 } -returnCodes error -result {the loop gain has no sweep to judge}
 
 # ngspice runs, through a stand-in on PATH that prints a log and exits with
-# STANDIN_STATUS
+# STANDIN_STATUS; a deck that holds the word collapse stops as a collapsed
+# transient does
 set bin [makeDirectory bin]
 set standin [makeFile "#!/bin/sh
 echo 'Doing analysis at TEMP = 27.000000'
+if \[ -f \"\$2\" \] && grep -q collapse \"\$2\"; then
+    echo 'doAnalyses: TRAN:  Timestep too small; time = 1.2e-06, timestep = 1.25e-20: trouble with node \"vref\"' >&2
+    exit 1
+fi
 echo \"\${STANDIN_TEXT:-vout_v = 1.2}\"
 exit \${STANDIN_STATUS:-0}" ngspice $bin]
 file attributes $standin -permissions 0755
@@ -318,6 +323,64 @@ test run-4 {a failed measure that may fail is let through} {
 test run-5 {any other failed measure fails} -body {
     stand_in 0 "Error: measure  ugf  when(WHEN) : out of interval" f180
 } -returnCodes error -match glob -result {ngspice failed: *ugf*}
+
+# decks run again where the timestep collapses
+proc tries {tries {status 0} {folder ""}} {
+    global env runs path bin
+    set env(PATH) [expr {$folder eq "" ? "$bin:$path" : $folder}]
+    set env(STANDIN_STATUS) $status
+    set env(STANDIN_TEXT) "vout_v = 1.2"
+    try {
+        measure::run_tries $runs [file join $runs tries.sp] "* tries\n* METHOD at RELTOL" $tries
+    } finally {
+        set env(PATH) $path
+    }
+}
+
+# the deck as its last try wrote it
+proc last_deck {} {
+    global runs
+    set handle [open [file join $runs tries.sp]]
+    set text [string trim [read $handle]]
+    close $handle
+    return $text
+}
+
+test tries-1 {a deck that runs at once keeps its first settings} {
+    set text [tries {{METHOD gear RELTOL 1e-4} {METHOD trap RELTOL 1e-4}}]
+    list [dict get [measure::figures $text] vout_v] [last_deck]
+} {1.2 {* tries
+* gear at 1e-4}}
+
+test tries-2 {a collapsed deck runs again with the next settings} {
+    set text [tries {{METHOD collapse RELTOL 1e-3} {METHOD gear RELTOL 1e-4}}]
+    list [dict get [measure::figures $text] vout_v] [last_deck]
+} {1.2 {* tries
+* gear at 1e-4}}
+
+test tries-3 {another failure on the first try fails at once} {
+    set code [catch {tries {{METHOD gear RELTOL 1e-4} {METHOD trap RELTOL 1e-4}} 1} message]
+    list $code [string match {ngspice exited with status 1 *} $message] [last_deck]
+} {1 1 {* tries
+* gear at 1e-4}}
+
+test tries-4 {a deck that collapses on every try fails after the last} {
+    set code [catch {tries {{METHOD collapse RELTOL 1e-3} {METHOD collapse RELTOL 1e-4}}} message]
+    list $code [string match {ngspice exited with status 1 *} $message] [last_deck]
+} {1 1 {* tries
+* collapse at 1e-4}}
+
+test tries-5 {a missing ngspice fails at once} -body {
+    tries {{METHOD gear RELTOL 1e-4} {METHOD trap RELTOL 1e-4}} 0 [makeDirectory empty]
+} -returnCodes error -match glob -result {ngspice did not run: *}
+
+test tries-6 {a log that ngspice never wrote is no collapse} {
+    measure::collapsed $runs nothing
+} {0}
+
+test tries-7 {no settings fail} -body {
+    tries {}
+} -returnCodes error -result {no settings to run tries.sp with}
 
 
 # levels as PWL sources

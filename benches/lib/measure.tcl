@@ -239,6 +239,43 @@ proc measure::run_ngspice {folder deck {may_fail {}}} {
     return $text
 }
 
+# Write DECK from TEXT with each string map of TRIES in turn and run it, until
+# its timestep no longer collapses; the printed text as run_ngspice gives it.
+# Any other failure, or a collapse on the last try, is an error at once.
+# Each try is a list of {word value} pairs, so {METHOD gear RELTOL 1e-4}
+# turns "option method=METHOD" into "option method=gear".
+proc measure::run_tries {folder deck text tries {may_fail {}}} {
+    if {![llength $tries]} {
+        error "no settings to run [file tail $deck] with"
+    }
+    set name [file rootname [file tail $deck]]
+    foreach try $tries {
+        set handle [open $deck w]
+        puts $handle [string map $try $text]
+        close $handle
+        if {![catch {measure::run_ngspice $folder $deck $may_fail} result]} {
+            return $result
+        }
+        if {$try eq [lindex $tries end] || ![measure::collapsed $folder $name]} {
+            error $result
+        }
+        set settings [join [lmap {word value} $try {string cat [string tolower $word] " " $value}] ", "]
+        puts "$name: the timestep collapsed with $settings, run again"
+    }
+}
+
+# Whether the last run of deck NAME in FOLDER stopped on a collapsed timestep
+proc measure::collapsed {folder name} {
+    set text ""
+    foreach part {log err} {
+        if {![catch {open [file join $folder $name.$part]} handle]} {
+            append text [read $handle]
+            close $handle
+        }
+    }
+    return [regexp -nocase {timestep too small} $text]
+}
+
 # One row of a wrdata file written with wr_vecnames and wr_singlescale, as
 # .nodeset lines for every node voltage (device-internal nodes, with a # in
 # their names, currents and a copy of the scale are left out). The row is the
@@ -430,33 +467,17 @@ proc measure::settle_and_run {folder name circuit control may_fail output {twin 
     # run the settling transient with the sign-off's gear, and again with
     # trap where gear's timestep collapses at a Schmitt trigger's edge
     set values [file join $folder $name.settled.txt]
-    set deck [file join $folder $name.settle.sp]
-    foreach method {gear trap} {
-        set handle [open $deck w]
-        puts $handle "[join $settle \n]
+    measure::run_tries $folder [file join $folder $name.settle.sp] "[join $settle \n]
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-option method=$method
+option method=METHOD
 save allv
 tran 20n 40u 39.9u 0.5u
 wrdata $values all
 .endc
-.end"
-        close $handle
-        if {![catch {measure::run_ngspice $folder $deck} message]} break
-        set log [file join $folder [file rootname [file tail $deck]].err]
-        set text ""
-        if {![catch {open $log} handle]} {
-            set text [read $handle]
-            close $handle
-        }
-        if {$method eq "trap" || ![regexp -nocase {timestep too small} $text]} {
-            error $message
-        }
-        puts "$name: the settling transient collapsed its timestep with gear, run again with trap"
-    }
+.end" {{METHOD gear} {METHOD trap}}
     set handle [open $values]
     set text [read $handle]
     close $handle
