@@ -41,13 +41,14 @@ set drift_limit_pct 0.05
 # Vout is monotonic in vin and in the load, so the corners of the box bound it.
 # Every deck at 27 C after the first starts from .ic on every node. The
 # settling decks pass the Schmitt triggers of enable and range, where the
-# timestep often collapses ("trouble with node vref"). They take trapezoidal
-# steps of up to 1 us, at reltol 1e-3 first, then at the sign-off's 1e-4, then
-# with gear at 1e-4, and last with gear and steps of up to 0.1 us. Against
-# trap at 1e-4, trap at 1e-3 moves the code 0 level of the full range by
-# 0.0006 % and that of the low range by under 1 uV (27 C, tt) in 60 % of the
-# time, and trap at 1e-4 gives gear's levels to 1 uV (tt and slow_cold) in
-# three quarters of gear's time. Gear collapses at fast_hot's enable edge.
+# timestep often collapses ("trouble with node vref"), so they run at the
+# sign-off's reltol 1e-4 with steps of up to 1 us, first with trap, then with
+# gear where trap collapses, and last with gear and steps of up to 0.1 us.
+# Trap gives gear's levels to 1 uV (tt and slow_cold) in three quarters of
+# gear's time, and gear collapses at fast_hot's enable edge. Trap at 1e-3
+# takes 60 % of the time where it gets through, but it collapsed on 6 of 14
+# settling decks of seven cases (trap at 1e-4 on 3 of 12), 4 to 10 s into the
+# deck, so on average it saves nothing.
 # The search and held decks pass no Schmitt trigger. They take trapezoidal
 # steps of up to 2 us at reltol 1e-3, which moves the levels by under
 # 0.005 % against 1e-4 (27 C, tt) for a quarter of the time points, and run
@@ -188,7 +189,7 @@ set drifts {}
 proc settle {} {
     global full_at low_at edge folder states
     puts "trim: settling at 27 C, 3.3 V, 1 mA and code 0, full range for [expr {$full_at*1e6}] us, then low range for [expr {$low_at*1e6}] us"
-    set tries {{trap 1e-3 1u} {trap 1e-4 1u} {gear 1e-4 1u} {gear 1e-4 0.1u}}
+    set tries {{trap 1e-4 1u} {gear 1e-4 1u} {gear 1e-4 0.1u}}
     set code {"dc 0" "dc 0" "dc 0" "dc 0"}
     set steps [list \
         start [circuit 3.3 [measure::pwl 0 {{1e-6 1}} $edge] "dc 1" "dc 1m" $code] $full_at 1 "full range" \
