@@ -28,10 +28,10 @@ set drift_limit_pct 0.05
 #     after the switch. Nearly all of a settling deck's time points lie at
 #     the enable and range edges, so these are passed once, at 27 C only.
 #   search: from the kept full-range state, the codes to try in turn in one
-#     deck, 30 us for the first and 40 us for each later one. The code that cancels the untrimmed error is tried
-#     with its two neighbours, and the search goes on until both neighbours
-#     of the best have been tried, so with monotonic taps the pick is the
-#     code nearest 1.200 V.
+#     deck, 30 us for the first and 40 us for each later one. The code that
+#     cancels the untrimmed error is tried with its two neighbours, and the
+#     search goes on until both neighbours of the best have been tried, so
+#     with monotonic taps the pick is the code nearest 1.200 V.
 #     (div_blk judges the steps of all 16 taps.)
 #   hold: for each of 27, -40 and 85 C and each range, a deck started from the
 #     kept 27 C state of that range, the picked code applied at once; vin and
@@ -47,8 +47,12 @@ set drift_limit_pct 0.05
 # Trap gives gear's levels to 1 uV (tt and slow_cold) in three quarters of
 # gear's time, and gear collapses at fast_hot's enable edge. Trap at 1e-3
 # takes 60 % of the time where it gets through, but it collapsed on 6 of 14
-# settling decks of seven cases (trap at 1e-4 on 3 of 12), 4 to 10 s into the
-# deck, so on average it saves nothing.
+# settling decks (seven cases), 4 to 10 s into the deck, against 3 of 16 for
+# trap at 1e-4 (eight cases), so on average it saves nothing.
+# The sign-off's chgtol of 1e-16 stays. ngspice's own 1e-14 halves the time
+# points at the control block's edges (554 against 1087 in the enable deck,
+# tt) and moves the kept levels by under 3 uV, but trap then collapsed on 7 of
+# the 16 settling decks, and gear after it on 5 of those 7.
 # The search and held decks pass no Schmitt trigger. They take trapezoidal
 # steps of up to 2 us at reltol 1e-3, which moves the levels by under
 # 0.005 % against 1e-4 (27 C, tt) for a quarter of the time points, and run
