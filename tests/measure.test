@@ -370,9 +370,12 @@ test tries-4 {a deck that collapses on every try fails after the last} {
 } {1 1 {* tries
 * collapse at 1e-4}}
 
-test tries-5 {a missing ngspice fails at once} -body {
-    tries {{METHOD gear RELTOL 1e-4} {METHOD trap RELTOL 1e-4}} 0 [makeDirectory empty]
-} -returnCodes error -match glob -result {ngspice did not run: *}
+test tries-5 {a missing ngspice fails at once, after a collapsed run} {
+    catch {tries {{METHOD collapse RELTOL 1e-3}}}
+    set code [catch {tries {{METHOD gear RELTOL 1e-4} {METHOD trap RELTOL 1e-4}} 0 [makeDirectory empty]} message]
+    list $code [string match {ngspice did not run: *} $message] [last_deck]
+} {1 1 {* tries
+* gear at 1e-4}}
 
 test tries-6 {a log that ngspice never wrote is no collapse} {
     measure::collapsed $runs nothing
