@@ -616,6 +616,66 @@ The test now looks at drain, source and gate, and leaves out devices whose drain
 one net (tests/measure.test). The extracted OTA then reads 131 mV at slow_cold, 20 mA and
 220 mV at fast_hot with no load (`signoff sim`).
 
+**Trim bench time.** The trim bench took 7910 of the 11811 CPU-seconds of the clean-clone CI run
+(63 runs, 126 s a run), against a sign-off budget of 150 CPU-minutes. Most of a run went into its
+six settling decks, the enable into the full range and the switch to the low range at each of 27,
+-40 and 85 C, at 9 to 20 s each. Their time lies at the two edges, where the control block's gates
+switch in steps under 0.1 ns: at tt, 1165 of the 1517 time points of the enable deck fall in the
+microsecond after en rises, and about one a microsecond after 15 us. Decks that collapsed and ran
+again added more (133 s for tt seed 3 with five decks run again, against 108 s for tt). The changes
+below bring a run to under half its time.
+
+The edges are passed at 27 C only. A hold deck at -40 or 85 C starts from the kept 27 C state of
+its range, but not from .ic on every node. Released that way at the new temperature, the state rang
+for about 20 us (48 mV at fast_hot, 85 C, low range), and at fast_hot seed 9, -40 C, full range,
+1 mA, it threw the loop into a cycle between 1.22 and 1.51 V. Trap at reltol 1e-3 then collapsed at
+13.6 us after 38 s, and trap at 1e-4 was stopped after 7 minutes. The deck now pins by .ic only the
+control block's latches and timers and the servo's integrator and reset timer, and gives every
+other node as a .nodeset, so its operating point solves the loop at the new temperature. Vout then
+settles in about 15 us without ringing (fast_hot seed 9, -40 C, full range), and the first plateau
+is 40 us longer than at 27 C. At -40 C this operating point needs gmin stepping, about 2 s a deck,
+and with the whole control block pinned the deck took twice as long. A deck whose operating point
+falls back to source stepping or a transient operating point fails, since its latches may no longer
+hold the kept state.
+
+The settling decks now try trap first, which gives gear's levels to 1 uV in three quarters of the
+time. Two looser settings were tried there and dropped, since their collapses cost more than they
+saved. Trap at reltol 1e-3 took 60 % of the time where it got through, but it collapsed on 6 of 14
+settling decks, 4 to 10 s into the deck, against 3 of 16 at 1e-4. ngspice's own chgtol of 1e-14 in
+place of the sign-off's 1e-16 halved the time points at the edges and moved the kept levels by
+under 3 uV (tt), but trap then collapsed on 7 of 16 settling decks and gear after it on 5 of those.
+The search runs the codes that it tries in one deck, which saves one reading of the models (1.1 s).
+A later code holds 40 us, since it starts up to two codes away.
+
+The held levels agree with the earlier bench's to 0.0014 % and the search levels to 0.0021 % (28
+levels at each of tt, slow_cold, fast_hot and tt seeds 3, 7 and 12, both benches by hand from the
+CI run's headers and netlists, bias and OTA extracted, the other blocks from their schematics).
+Where a run gave no value it still gives none, at the same point and with the same drift. The CPU
+time of a run rises with the shared machine's load by up to a factor of two, so the times below
+come from both benches run side by side, case by case, at a load average of 4 to 6 on 8 cores. They
+are CPU-seconds of the whole run (`/usr/bin/time`), and a run that stops on an unsettled level
+stops after the -40 C low-range deck in both benches.
+
+| case | vout_error_pct, earlier bench | vout_error_pct, now | CPU-s, earlier bench | CPU-s, now |
+|---|---|---|---|---|
+| tt | 0.5815 | 0.5815 | 108.5 | 54.3 |
+| slow_cold | 0.5451 | 0.5451 | 92.7 | 40.6 |
+| fast_hot | 0.6222 | 0.6222 | 102.2 | 46.4 |
+| tt seed 3 | 5.271 | 5.272 | 133.0 | 55.1 |
+| tt seed 7 | 4.731 | 4.733 | 98.2 | 44.0 |
+| tt seed 12 | 0.2905 | 0.2905 | 117.4 | 44.9 |
+| slow_cold seed 1 | no value (0.060 % in 5 us) | no value (0.060 % in 5 us) | 63.5 | 57.2 |
+| fast_hot seed 9 | no value (0.078 % in 5 us) | no value (0.077 % in 5 us) | 81.9 | 38.1 |
+
+The four tt runs take 49.6 s on average, against 114.3 s. In `signoff sim` at the three corners
+(schematic, bias and OTA extracted) the bench prints the same figures as in the table.
+
+The collapsed-timestep retry was written twice, in the trim bench and in measure::settle_and_run.
+Both now call measure::run_tries, which writes a deck with each set of settings in turn until its
+timestep no longer collapses and fails at once on any other error (tests/measure.test). The cycle
+at fast_hot seed 9 is left open. It was reached by a temperature step, and whether a real
+disturbance at -40 C can reach it is not known.
+
 ## Layout
 
 **Guard rings that abut.** The first layout of boblet_bias gave every device the generator's
