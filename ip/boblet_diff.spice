@@ -40,43 +40,38 @@ XMpc nd2 dn vin vin sg13_hv_pmos w=12.8u l=0.8u ng=4
 XMnd2 nd2 nd2 vss vss sg13_hv_nmos w=1u l=1.5u ng=1
 XMsk pg nd2 vss vss sg13_hv_nmos w=6u l=1.5u ng=6
 
-* push path: 5/8 NMOS mirror plus the servo, 1:6 PMOS mirror into pg
-* The copy's drain sits at vin - 0.8 V against the diode's 0.6 V, and at
-* 3.6 V, -40 C in the low range a 3/4 copy carried 1.2 times its diode. The
-* servo then had under a fifth of the push diode to take back, and mismatch
-* seeds cut it off. At 5/8 it keeps some at every corner of the box.
+* push path: 3/4 NMOS mirror plus the servo, 1:6 PMOS mirror into pg
 XMnd dp dp vss vss sg13_hv_nmos w=24u l=1u ng=8
-XMnc pd2 dp vss vss sg13_hv_nmos w=15u l=1u ng=5
+XMnc pd2 dp vss vss sg13_hv_nmos w=18u l=1u ng=6
 XMpd2 pd2 pd2 vin vin sg13_hv_pmos w=2u l=1u ng=1
 XMpu pg pd2 vin vin sg13_hv_pmos w=12u l=1u ng=6
 
 * servo on the push quiescent
 * The OTA's replicas meet on sv, whose 10 pF and their output resistance
-* make the integrator. XMsv adds about 1/2 uA to the push diode, and the
-* 0.83 Mohm of rhigh under it holds its transconductance near 0.85 uS. At
-* 1.8 V sv can rise only to about 1.75 V, so the resistor sets the servo's
-* top there, and it has three bars, not four.
+* make the integrator. XMsv adds its 1/3 uA to the push diode, and the
+* 1.1 Mohm of rhigh under it holds its transconductance near 0.6 uS. The DC
+* gain is 35 at 1 mA; it falls to 8 at 20 mA, where the OTA's tracking tail
+* raises the replicas' current.
 XMsv pd2 sv ssv vss sg13_hv_nmos w=2u l=1u ng=1
 XRs1 ssv rs1 vss rhigh w=0.5u l=92.5u b=0
 XRs2 rs1 rs2 vss rhigh w=0.5u l=92.5u b=0
-XRs3 rs2 vss vss rhigh w=0.5u l=92.5u b=0
+XRs3 rs2 rs3 vss rhigh w=0.5u l=92.5u b=0
+XRs4 rs3 vss vss rhigh w=0.5u l=92.5u b=0
 XCs1 sv vss cap_cmim w=58u l=58u
 XCs2 sv vss cap_cmim w=58u l=58u
 
 * servo reset
 * While pu is low and for about 10 us after it rises, the replicas are cut
-* off sv and sv is held at the level of an 8x copy of XMsv and its resistor,
-* fed 4 uA only then, so 10 pF charges within a microsecond. The copy's
-* ratio sets the push until release, so it follows the servo's share of the
-* push diode. With the 5/8 mirror a 12x copy held Vout 98 mV high at tt.
+* off sv and sv is held at the level of a 12x copy of XMsv and its resistor,
+* fed 4 uA only then, so 10 pF charges within a microsecond.
 XMsa srv rel sv vss sg13_hv_nmos w=1u l=0.6u ng=1
 XMsb srv relb sv vin sg13_hv_pmos w=1u l=0.5u ng=1
 XMra sv relb vpre vss sg13_hv_nmos w=2u l=0.6u ng=1
 XMrb sv rel vpre vin sg13_hv_pmos w=2u l=0.5u ng=1
 XMpre1 pre1 pb vin vin sg13_hv_pmos w=12u l=1u ng=12
 XMpre2 vpre preg pre1 vin sg13_hv_pmos w=2u l=0.5u ng=1
-XMpre vpre vpre spre vss sg13_hv_nmos w=16u l=1u ng=8
-XRp1 spre vss vss rhigh w=3.71u l=277.5u b=0
+XMpre vpre vpre spre vss sg13_hv_nmos w=24u l=1u ng=12
+XRp1 spre vss vss rhigh w=5.56u l=370u b=0
 
 * precharge switch opened over about 0.5 us
 * Opened at once, it let pre1 jump to vin, and XMpre1's gate charge lifted pb
