@@ -380,6 +380,56 @@ and the servo winds up to vin meanwhile. The low range at 2 mA (10 and 100 pF) f
 on both circuits (Vout 1.220 to 1.221 V at the end of the transient against 1.195 V at the
 operating point). Neither comes from the boost, and neither is mended here.
 
+**Servo cut off at -40 C, 3.6 V in the low range (open).** vout_trim_mc reads 4.4 to 5.6 % for
+mismatch seeds 3 and 7 at tt, slow_cold and fast_hot, each time at -40 C, low range, 2 mA and
+3.6 V (CI run, boblet_bias and boblet_ota extracted). A short deck of that point, started from
+the trim bench's kept state with code 1, reads 1.1367 V at tt for seed 3, as the bench did. With
+device currents probed there, XMsv carries 2e-17 A and sv sits at 16 mV, so the servo is cut off.
+XMnc carries 0.699 uA against 0.525 uA in XMnd, 1.33 times its diode where 0.75 is drawn (1.22
+times at tt without mismatch). The push then gives pg 4.30 uA against 3.88 uA of sink, and the
+low range's 1 uA OTA tail takes the difference with fb 38 mV under vrs. For seed 7 the servo stays
+cut off through the whole -40 C low-range walk (1.143, 1.158, 1.186 and 1.178 V). The copy's drain
+is at pd2, about vin - 0.8 V, and the diode's at 0.6 V. In weak inversion at -40 C, drain-induced
+barrier lowering raises a 1 um copy by 1.71 times between those two drains, against 1.24 times at
+2 um and 1.10 times at 4 um (a mirror deck at 0.36 uA, tt, run by hand). The servo can only add to
+the fixed share, and at that point it has under a fifth of the push diode left to take back.
+
+The servo's range runs from zero current to the top that sv reaches at 1.8 V, about 1.75 V. A
+sweep of the trim bench's held walks ranks each change by both ends. It covers 20 seeds at each
+corner, the -40 C low and full range and the 85 C full range, started from the nominal kept
+state at the nominal code, with bias and OTA extracted. On the present circuit it repeats the CI
+result (seeds 3 and 7 at 5.4 to 6.6 % at all three corners), and seeds 2, 9, 10 and 16 also reach
+zero at slow_cold while staying within 1.2 %. Seed 20 sits at the other end, with the weakest
+push. Each figure below is from that sweep unless a run is named.
+
+| attempt | change | result |
+|---|---|---|
+| 1 | XMnd, XMnc and XMbt at 2 um | seeds 3 and 7 read 1.71 and 1.05 % at tt (trim bench run by hand), but still reach zero at 1.8 V, 2 mA (2.67 % at slow_cold). Start-up overshoots by 98 and 102 mV at tt, full and low range, against 6 and 26 mV before (startup deck by hand) |
+| 2 | the same at 1.5 um | seeds 3 and 7 reach zero at both 1.8 V points |
+| 3 | 2 um, XMnc 5/8 or 11/16 | at 5/8 no seed reaches zero, but seed 20 reaches the top at 1.8 V in the full range (3.58 % at tt, 4.25 % at slow_cold). At 11/16 seed 20 reads 2.58 % at slow_cold and seeds 3 and 7 reach zero there |
+| 4 | 2 um, 5/8, three bars under XMsv, precharge copy scaled with them | every seed stays in range at every corner (least servo current 17 nA, sv at most 1.70 V at 1.8 V, worst 1.00 %, 179 of 180 walks, one stalled under gear). startup_overshoot reads 164.7 mV and startup_settled 18.1 % at tt (`signoff sim`), because the 12x precharge copy held XMsv at 0.37 uA against the 0.82 uA it settles to. 6x and 8x copies read 71 and 118 mV at tt, low range (by hand) |
+| 5 | 1 um, XMnc 5/8, three bars, 8x precharge copy (XMpre 16u/1u, XRp1 3.71u x 277.5u) | every seed stays in range (seeds 3 and 7 keep 60 to 110 nA at 3.6 V, seed 16 touches zero at 1.8 V, 2 mA as before, worst 1.08 %, 179 of 180 walks). `signoff sim` reads startup_overshoot 53.2 mV (fast_hot), startup_settled 0.64 %, fast_path_sink 61.2 uA, diff_saturation_noload 133.5 mV, iq 67.7 and 14.6 uA, pm_low 76.5 deg at tt, and 0.57 % in the nominal run of the trim bench at tt. step_settled_low reads 2.14 % at tt (1.32 % before), and the stab bench loses its tt full-range points at no load and 200 uA (the operating point lands at 1.214 V against 1.197 V settled) |
+| 6 | attempt 5 with four bars | step_settled_low reads 1.48 % and start-up overshoots by 28 and 43 mV at tt (by hand), but seed 20 reaches the top again (3.83 % at tt, 4.75 % at slow_cold) |
+| 7 | 1 um, XMnc 11/16 (16.5u, 6 fingers), four bars, 10x precharge copy | step_settled_low 1.43 % and start-up 16 and 31 mV at tt (by hand), but seeds 3 and 7 reach zero again in the low range (2.58 % at tt, 3.08 % at slow_cold) and seed 20 reads 2.92 % at slow_cold |
+
+None is kept. The fixed push share must drop by about an eighth of the push diode before seeds 3
+and 7 keep servo current at -40 C. Seed 20 then needs a higher servo top at 1.8 V, which only a
+smaller degeneration gives, and the faster servo then lifts Vout in the low range's step window.
+The precharge copy must follow the servo's share at every corner. At 1 um the servo settles
+about 1.5 times further above its reset level at tt than at slow_cold, as on the present circuit,
+so one copy ratio serves both, but at 2 um it is about twice. In the -40 C full-range walks of
+attempts 5 and 6 the servo current spans 0.07 to 1.1 uA over the seeds at tt, far more than the
+push mirror's own mismatch. A cure that keeps every row will most likely have to narrow that
+spread. The small devices of the class-AB core (MBN at 2.8 um x 0.7 um, MA2 at 1 um x 3 um) are
+the first to probe.
+
+Note that the kit's mismatch draws follow the netlist order, and that mm_ok=0 on one device
+moves the draws of every later one. With XMfp alone excluded, seed 3 reads 162 nA of servo
+current instead of none, so the spread cannot be split among devices that way. Removing XRs4 in
+attempts 4 and 5 likewise gave new draws to every device after it. There seeds 3, 7 and 20 keep
+their draws in the control, bias and OTA blocks and in the current amplifier down to its servo
+resistor, but not in the rest of the current amplifier, the pass array or the divider.
+
 ## Start-up and range switch, Revision 2
 
 Figures in this section come from the schematic of every block. A "startup deck" or "range deck"
