@@ -96,34 +96,66 @@ foreach name $capacitors {
     lappend extra {*}[lrange [lindex [dict get $devices $name] 1] 0 1]
 }
 
-# bands: NMOS, then the PMOS groups
-set nmos {}
-set pmos {}
-dict for {key names} $groups {
-    if {[lindex $key 0] eq "sg13_hv_nmos"} {
-        lappend nmos $names
-    } else {
-        lappend pmos $names
+# bands: NMOS with the sink path's PMOS, then the other PMOS
+# The boost node must stay small to fire within 40 ns, so the sink path and
+# the boost (its hold pair first) are placed together at the start of the
+# lower band, the PMOS of the sink path in a well of their own between the
+# NMOS, and the PMOS of the push path and the well on x at the start of the
+# upper band. The other devices follow in netlist order.
+set bands {
+    {{xmhp xmhr xmbo xmbd xmbt} {xmbc xmpc xmpd} {xmnd2 xmsk xmn xmbn xma1 xma2 xmj} sg13_hv_nmos}
+    {{xmbp xmp} {xmpd2 xmpu} sg13_hv_pmos}
+}
+set placed [concat {*}[concat {*}$bands]]
+set rows {}
+foreach band $bands {
+    set row {}
+    foreach group $band {
+        if {[string match sg13_* $group]} {
+            # a model name stands for its devices not yet placed, a group for each body
+            foreach key [dict keys $groups "$group *"] {
+                set rest [lmap name [dict get $groups $key] {expr {$name in $placed ? [continue] : $name}}]
+                if {[llength $rest]} {
+                    lappend row $rest
+                }
+            }
+        } else {
+            lappend row [lmap name $group {expr {[dict exists $devices $name] ? $name : [continue]}}]
+        }
     }
+    lappend rows $row
 }
-set y [layout::bands $devices [list $nmos $pmos] [dict create 1.up $extra]]
+set y [layout::bands $devices $rows [dict create 1.up $extra]]
 
-# strings over the bands, each started left of the one below so that its
-# ends drop clear of it; the capacitors right of the strings, where their
-# drops meet nothing on the way down
-set base [expr {$y + 1.5}]
-set y $base
-# The strings start at -28 um because the edge detector's devices lengthen
-# the upper band; from -10 um a string end dropped onto the x of a device
-# drop of another net (dl shorted to vin).
-set x -28.0
-set right 0.0
-foreach chain $strings {
-    lassign [layout::resistors $devices $chain $x $y 1.up] y edge
-    set right [expr {max($right, $edge)}]
-    set x [expr {$x - 2.0*[llength $chain] - 2.0}]
+# anchor the fast nets at their middle terminal, so that their tracks and
+# columns stay within the devices they join
+set used {}
+foreach net {nb bh nd2 dn gn gp dp pd2} {
+    set xs [lsort -real [lmap terminal $layout::terminals {expr {[lindex $terminal 0] eq $net ? [lindex $terminal 1] : [continue]}}]]
+    set x [lindex $xs [expr {[llength $xs]/2}]]
+    while {[llength [lmap other $used {expr {abs($other - $x) < 0.8 ? 1 : [continue]}}]]} {
+        set x [expr {$x + 0.8}]
+    }
+    lappend used $x
+    dict set layout::anchors $net $x
 }
-layout::capacitors $devices $capacitors $right $base 1.up
+
+# capacitors over the bands, right of the last device terminal, and the
+# strings right of them, each started left of the one below so that its ends
+# drop clear of it; no drop from above then meets a device's drop
+set base [expr {$y + 1.5}]
+set x [expr {[tcl::mathfunc::max {*}[lmap terminal $layout::terminals {lindex $terminal 1}]] + 4.0}]
+layout::capacitors $devices $capacitors $x $base 1.up
+select top cell
+set x [expr {[lindex [box values] 2] + 4.0}]
+foreach chain $strings {
+    set x [expr {$x + 2.0*[llength $chain] + 2.0}]
+}
+set y $base
+foreach chain $strings {
+    set x [expr {$x - 2.0*[llength $chain] - 2.0}]
+    set y [lindex [layout::resistors $devices $chain $x $y 1.up] 0]
+}
 
 layout::route $ports
 layout::finish

@@ -12,6 +12,7 @@ namespace eval layout {
     variable terminals {}
     variable left -2.0
     variable dummies 0
+    variable anchors {}
 }
 
 proc layout::snap {value} {
@@ -358,12 +359,15 @@ proc layout::bands {devices bands {extra {}}} {
 }
 
 # Draw the drops, tracks and columns for the collected terminals, and label
-# the ports on their lowest track at the left edge
+# the ports on their lowest track at the left edge. A net in anchors (a dict
+# net -> x) has its tracks start and its column stand at that x in place of
+# the left edge.
 proc layout::route {ports} {
     variable terminals
     variable channels
     variable pitch
     variable left
+    variable anchors
 
     # extra terminals may name nets that have no track yet in their channel
     foreach terminal $terminals {
@@ -404,6 +408,9 @@ proc layout::route {ports} {
             if {$net in $columns} {
                 set from [expr {$left - ([lsearch $columns $net] + 1)*$pitch}]
             }
+            if {[dict exists $anchors $net]} {
+                set from [dict get $anchors $net]
+            }
             if {$net in $ports} {
                 set from $edge
             }
@@ -413,6 +420,9 @@ proc layout::route {ports} {
     set index 1
     foreach net $columns {
         set cx [expr {$left - $index*$pitch}]
+        if {[dict exists $anchors $net]} {
+            set cx [dict get $anchors $net]
+        }
         set ys [lsort -real [dict get $seen $net]]
         wire metal4 $cx [lindex $ys 0] $cx [lindex $ys end]
         foreach ty $ys {
