@@ -3,6 +3,8 @@
 * The regulator without its control block, from its operating point. The
 * figure is the DC current that boblet_diff leaves in pg once its servo has
 * nulled the OTA's output current; a short transient shows it is static.
+* benches/servo.tcl runs this deck with the push output and servo devices,
+* found by their nets, saved and printed at the operating point.
 .param vdd=3.3 range=1 iload=1m
 
 * supply, reference and bias
@@ -39,22 +41,14 @@ iload vout 0 {iload}
 
 .control
 set num_threads=1
-save v(vout) v(pg) i(vpgd) @n.xdiff.xmpu.nsg13_hv_pmos[vds] @n.xdiff.xmpu.nsg13_hv_pmos[vdss] @n.xdiff.xmsv.nsg13_hv_nmos[vds] @n.xdiff.xmsv.nsg13_hv_nmos[vdss]
+save v(vout) v(pg) i(vpgd)
 op
 
-* push and servo devices: least Vds - Vdsat
-let push_sat = abs(@n.xdiff.xmpu.nsg13_hv_pmos[vds]) - abs(@n.xdiff.xmpu.nsg13_hv_pmos[vdss])
-let servo_sat = abs(@n.xdiff.xmsv.nsg13_hv_nmos[vds]) - abs(@n.xdiff.xmsv.nsg13_hv_nmos[vdss])
-let sat_mv = push_sat*1000
-if servo_sat < push_sat
-  let sat_mv = servo_sat*1000
-end
 let ipg_op = -i(vpgd)
 let vout_op = v(vout)
 let pg_net_ua = ipg_op*1e6
 echo pg_net_ua = $&pg_net_ua
 echo vout_v = $&vout_op
-echo diff_sat_mv = $&sat_mv
 
 * hold the operating point for 2 us; the op values stay in plot op1
 tran 10n 2u
