@@ -103,8 +103,8 @@ foreach name $capacitors {
 # NMOS, and the PMOS of the push path and the well on x at the start of the
 # upper band. The other devices follow in netlist order.
 set bands {
-    {{xmhp xmhr xmbo xmbd xmbt} {xmbc xmpc xmpd} {xmnd2 xmsk xmn xmbn xma1 xma2 xmj} sg13_hv_nmos}
-    {{xmbp xmp} {xmpd2 xmpu} sg13_hv_pmos}
+    {{xmhp xmhr xmbo xmbd xmbt} {xmbc xmpc xmpd} {xmnd2 xmsk xmn xmbn xma1 xma2 xmj} sg13_hv_nmos {xmyd xmrc}}
+    {{xmbp xmp} {xmpd2 xmpu} sg13_hv_pmos {xmyq xmrt xmrd xmrh xmrl xmro}}
 }
 set placed [concat {*}[concat {*}$bands]]
 set rows {}
@@ -130,7 +130,7 @@ set y [layout::bands $devices $rows [dict create 1.up $extra]]
 # anchor the fast nets at their middle terminal, so that their tracks and
 # columns stay within the devices they join
 set used {}
-foreach net {nb bh nd2 dn gn gp dp pd2} {
+foreach net {nb bh nd2 dn gn gp dp pd2 nr y} {
     set xs [lsort -real [lmap terminal $layout::terminals {expr {[lindex $terminal 0] eq $net ? [lindex $terminal 1] : [continue]}}]]
     set x [lindex $xs [expr {[llength $xs]/2}]]
     while {[llength [lmap other $used {expr {abs($other - $x) < 0.8 ? 1 : [continue]}}]]} {
