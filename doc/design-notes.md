@@ -255,7 +255,7 @@ line pb by 33 mV for some 50 ns, so the push dropped. The switch's gate now foll
 have moved. pb then moves by 2 mV and Vout by under 2 mV (startup deck at tt, 10 pF, full range,
 run by hand on the schematic).
 
-**Boost hold on the drawn block (open).** On the extracted layout the hold costs sink current,
+**Boost hold on the drawn block.** On the extracted layout the hold costs sink current,
 because the block is redrawn around the new devices and every fast-path net gains 2 to 3 fF,
 and because the bench holds pu low, which leaves the pair's middle node (19 fF) on nb.
 fast_path_sink reads 38.3, 23.8 and 46.3 uA at tt, slow_cold and fast_hot against 53.9, 24.5
@@ -263,7 +263,53 @@ and 70.2 uA before (signoff run of the boblet_diff configuration, extracted; DRC
 A single hold device on nb driven by a NOR of pub and rel read 45.0, 24.2 and 59.8 uA, but one
 mismatch seed of servo_blk at 1 mA then lost its operating point (source stepping failed, the
 transient operating point stopped with the reset timer half charged) and diff_balance_1ma read
-0.262 uA, so the series pair stays.
+0.262 uA, so the series pair stays. The next entry closes this row.
+
+**Boost node on the drawn block.** Before the attempts below, fast_path_sink read 37.4, 23.1 and
+46.3 uA at tt, slow_cold and fast_hot on the extracted block (`signoff run
+signoff/boblet_diff.toml`, as every figure of this entry unless it says otherwise). Removing the
+extracted capacitances of one net at a time from the bench's netlist, by hand at tt, showed that
+nb alone held it back: without nb's 93 fF of wiring the row read 117.6 uA against 125.0 uA with
+no wiring at all. At slow_cold the pair's middle node bh (19 fF) counted as well. The boost fires
+once the excess of XMbc over XMbt has charged nb to the threshold of XMbd, about 0.85 V at ss and
+-40 C, so its delay grows with every femtofarad on nb.
+
+| attempt | change | tt | slow_cold | fast_hot | nb wiring |
+|---|---|---|---|---|---|
+| 1 | boost, hold pair and sink mirror first in the lower band | 69.3 | 22.8 | 83.2 | 63 fF |
+| 2 | sink path's PMOS beside them, fast nets' tracks anchored at their devices | 100.1 | 21.5 | 103.8 | 42 fF |
+| 3 | copies of 1 and 1.5 times the input currents (XMbc 12.8u, XMbt 36u), XMbo in 12 fingers | 200.1 | 96.7 | 193.8 | 38 fF |
+| 4 | as 3, XMbo 12u in 6 fingers (kept) | 119.3 | 65.1 | 115.8 | 32 fF |
+| 5 | as 4, edge detector and rise boost together at the end of each band (kept) | 117.5 | 64.0 | 114.0 | 32 fF |
+
+Figures are fast_path_sink in uA. Attempt 1 brought bh to 3.6 fF. After attempt 2, the diff_blk
+deck of that run with its netlist edited by hand gave 58.8 uA at slow_cold with nb's wiring
+removed and 39.5 uA with a quarter of it (16 fF), so the layout alone would have to keep nb under
+about 8 fF, less than the drops of XMbo's gates. In attempt 3 the row read 187.2, 55.0 and
+184.1 uA while XMbo still had 24 fingers and the capacitors lay right of the strings, and the same
+layout with the first copies (XMbc 6.4u, XMbt 18u) read 121.9, 23.2 and 118.2 uA. Attempt 3 met
+the row but doubled the boost's gain from the input (24x of a doubled excess). With it the step
+bench on the whole circuit (`signoff sim step`, tt, boblet_diff extracted) read 320.8 mV of
+overshoot in the full range against 125.9 mV on the old schematic, and the low range did not
+settle (vout_settled_pct 31.1 %).
+
+Attempt 4 keeps the doubled copies and halves the output, so nb is charged twice as fast through
+half the gate while the gain from the input stays 24x. On the schematic it reads 120.9, 68.3 and
+117.6 uA against 123.8, 61.4 and 123.6 uA before (`signoff sim signoff/boblet_diff.toml diff_blk
+--schematic`). The copies add about 0.8 uA of ground current in the full range (the table of the
+Layout section). Where a node is charged to a threshold, the size of its copies sets the delay and
+the size of its output the strength, so the two can be traded against the wiring of the drawn
+block.
+
+Attempt 5 is for the step rows. With attempt 4 the step bench at fast_hot read 160.1 mV of
+full-range overshoot and 4.41 % for step_settled_low against 136.2 mV and 1.23 % before (`signoff
+sim step`, boblet_diff extracted against its old schematic). The new circuit from its schematic
+read 137.1 mV and 1.78 %, so the layout was the cause. Removing the wiring of the rise boost's nr
+(132 fF) and the edge detector's y (175 fF) from the extracted netlist, by hand, brought the
+overshoot to 131.3 mV. With those devices placed together and nr and y anchored, nr carries
+56 fF and y 112 fF, and the bench reads 143.8 mV and 2.35 % at fast_hot. undershoot_low there
+reads 157.0 mV against 144.8 mV before and 134.6 mV on the new schematic. That row and
+step_settled_low at fast_hot stay open on the extracted block.
 
 **Cycle after a load release at 10 pF (open).** The hold covers start-up only. A 20 mA pulse
 released with a 1 us edge at zero load, 10 pF, full range starts the same cycle, and it lasts
@@ -366,8 +412,9 @@ and 326.1 mV at tt (`signoff sim step`, boblet_diff schematic), against 172.8, 2
 
 With the new devices the drawn block first read dl shorted to vin in LVS. The longer upper band most likely put
 a device's Metal2 drop at the x of a resistor string's drop, whose track lies lower in the same
-channel. The strings now start at -28 um instead of -10 um, where `signoff run
-signoff/boblet_diff.toml` passes DRC and LVS and layout/rules.py finds no violation. On that
+channel. The strings were then started at -28 um instead of -10 um (the Layout section has the
+placement that replaced this offset), where `signoff run
+signoff/boblet_diff.toml` passed DRC and LVS and layout/rules.py found no violation. On that
 extracted layout fast_path_sink reads 50.5, 23.6 and 68.8 uA (tt, slow_cold, fast_hot) against
 62.5 uA at slow_cold on the schematic, and fast_path_sign -274.3, -158.4 and -284.7 mV.
 
@@ -593,6 +640,16 @@ the current amplifier balances them with a servo (below). servo_blk regulates ev
 20 seeds at 0, 1 and 20 mA (Vout 1.191 to 1.203 V, `signoff sim` at tt, schematic); the trim
 bench's mismatch runs have not been run again on it.
 
+**Servo devices found by their nets.** servo_blk judged the saturation of the push output and
+the servo device through their names (@n.xdiff.xmpu, @n.xdiff.xmsv), which an extracted block
+does not keep. It is now a command bench, benches/servo.tcl, that finds them in the netlist by
+their nets with measure::judged_device (push output: PMOS with gate pd2 and its channel from pg
+to vin; servo: NMOS with gate sv and its channel from pd2 to ssv), adds their probes to
+benches/blocks/servo_tb.sp and judges every finger it finds. It exits with an error if either
+device is missing. On the schematic it prints exactly the figures of the old deck: pg_net_ua
+-0.0658 uA and diff_sat_mv 312.2 mV at tt, no load, 133.4 mV at fast_hot, and the same ranges over
+two mismatch seeds at 0, 1 and 20 mA (`signoff sim servo_blk --schematic`, tt and fast_hot).
+
 **Noise bench input.** `.noise` needs an input source with an AC value; the first deck named the
 reference source, which carries none. The bench now has its own input source, and the output
 noise does not depend on it.
@@ -644,6 +701,86 @@ drawn over the old, unfaulted layout. Each script now deletes its cell's file be
 and the first chaining took vss for an inner net of one eight-bar string; its jumper then tied
 both strings' ends together and left them off the vss track. An inner net is now one that joins
 exactly two resistors and nothing else.
+
+**Placement of the current amplifier.** Every track of a channel runs from the columns at
+the left edge to its net's farthest terminal, and the first drawing of boblet_diff placed each
+band's devices in netlist order, so the boost devices, last in the netlist, sat some 130 um from
+the columns and nb carried 93 fF of wiring. The script now places the boost, its hold pair and
+the sink mirror at the start of the lower band, with the sink path's three PMOS in a well of their
+own between them, and the push path and the well on x at the start of the upper band. The edge
+detector and the rise boost go at the end of each band, next to the capacitors, and the other
+devices between, in netlist order. The tracks and columns of the fast nets (nb, bh, nd2, dn, gn,
+gp, dp, pd2, nr, y) start at their middle terminal (layout::anchors, empty for the other blocks) and not at
+the left edge, so a Metal4 column such as nb's stands over its own devices. bias and OTA are drawn
+exactly as before (their .mag files are unchanged).
+
+**String ends dropped onto device drops.** The strings started at -28 um by hand after a string
+end at -10 um had dropped onto a device's drop (dl shorted to vin). The capacitors now start 4 um
+right of the last device terminal and the strings 4 um right of the capacitors, each string
+starting 2 um for each of its bars plus 2 um left of the string below it, so no drop
+from above crosses a device's drop and no string's drop crosses a lower string's bars. The
+capacitors now lie next to the bands, and x had 183 fF of wiring against 295 fF with the
+capacitors right of the strings (attempt 4 of the boost node).
+
+The drawn boblet_diff passes DRC and LVS in signoff/boblet_diff.toml, and layout/rules.py finds no
+LU.b or wide-metal fault. Its figures (`signoff run signoff/boblet_diff.toml`, extracted):
+
+| figure | before | now |
+|---|---|---|
+| area | 146,654 um2 | 206,732 um2 |
+| wiring capacitance | 2,622 fF | 2,589 fF |
+| wiring on nb / bh / nd2 / dn | 93 / 19 / 66 / 69 fF | 32 / 3.4 / 23 / 35 fF |
+| wiring on x / nr / y | 182 fF / not read / not read | 172 / 56 / 112 fF |
+| fast_path_sink, tt / slow_cold / fast_hot | 37.4 / 23.1 / 46.3 uA | 117.5 / 64.0 / 114.0 uA |
+| fast_path_sign, tt / slow_cold / fast_hot | -247.6 / -138.5 / -260.9 mV | -346.0 / -226.7 / -340.4 mV |
+
+The area grew because the strings no longer lie over the bands. The circuit change that goes with
+this layout is in the Revision 2 section (boost node on the drawn block).
+
+**Whole circuit with boblet_diff extracted.** signoff/boblet.toml now simulates boblet_diff from
+its layout, beside boblet_bias and boblet_ota. The table compares the circuit before this layout
+(boblet_diff from its schematic) with the circuit now (boblet_diff extracted), each `signoff sim
+signoff/boblet.toml` with bias and OTA extracted. Step figures are undershoot / overshoot /
+vout_settled_pct, start-up figures settle_us.
+
+| bench, point | corner | before, schematic | now, extracted |
+|---|---|---|---|
+| diff_blk fast_path_sink / fast_path_sign | tt | 123.8 uA / -350.1 mV | 117.5 uA / -346.0 mV |
+| diff_blk fast_path_sink / fast_path_sign | slow_cold | 61.4 uA / -216.4 mV | 64.0 uA / -226.7 mV |
+| servo_blk pg_net_ua sigma, 0 / 1 / 20 mA (20 seeds) | tt | 0.042 / 0.175 / 1 of 20 no value | 0.125 / 0.040 / 4 of 20 no value |
+| servo_blk pg_net_ua sigma, 0 / 1 / 20 mA (20 seeds) | slow_cold | 0.197 / 0.083 / 0.151 | 0.367 / 0.053 / 0.107 (layout of attempt 4) |
+| servo_blk diff_sat_mv, no load | tt / slow_cold | 312.2 / 438.9 mV | 312.2 / 438.8 mV (layout of attempt 4) |
+| step, full range, 20 mA | tt | 187.1 / 125.9 mV / 0.49 % | 174.4 / 132.4 mV / 1.06 % |
+| step, full range, 20 mA | slow_cold | 181.8 / 125.0 mV / 0.59 % | 177.3 / 132.3 mV / 0.93 % |
+| step, full range, 20 mA | fast_hot | 150.1 / 136.2 mV / 0.90 % | 141.5 / 143.8 mV / 0.72 % |
+| step, low range, 2 mA | tt | 165.0 / 325.4 mV / 1.32 % | 146.4 / 327.1 mV / 0.80 % |
+| step, low range, 2 mA | slow_cold | 213.0 / 335.3 mV / 0.62 % | 201.9 / 341.7 mV / 0.75 % |
+| step, low range, 2 mA | fast_hot | 144.8 / 349.8 mV / 1.23 % | 157.0 / 347.9 mV / 2.35 % |
+| startup, full range, no load / 60 ohm | tt | 9.1 / 14.5 us | 9.2 / 14.4 us |
+| startup, full range, no load / 60 ohm | slow_cold | 26.8 / 30.7 us | 28.9 / 32.8 us |
+| startup, low range, no load / 600 ohm | tt | 22.6 / 13.5 us | 22.1 / 24.1 us |
+| startup, low range, no load / 600 ohm | slow_cold | 24.9 / 31.1 us | 24.5 / 33.0 us |
+| startup_overshoot, largest | tt | 26.0 mV | 27.9 mV |
+| iq, full / low range | tt | 67.7 / 14.5 uA | 68.5 / 14.8 uA |
+| iq, full / low range | slow_cold | 56.6 / 11.8 uA | 57.0 / 11.9 uA |
+| stab pm_full / pm_low, least | tt | 63.5 deg (2 of 8 no value) / 86.6 deg | 57.4 deg (1 of 8 no value) / 86.7 deg |
+| stab phase at 1 Hz, full / low, farthest | tt | -0.93 / -2.43 deg | -0.94 / -2.44 deg |
+
+On the extracted block undershoot_low and step_settled_low miss at fast_hot, where they were met
+(attempt 5 of the boost node), and overshoot_full comes within 6 mV of its limit there. The
+start-up rows, already open, take about 2 us longer at slow_cold, and the low range at 600 ohm
+takes 24.1 us at tt against 13.5 us; the cause of the second is not found yet. The least full-range
+phase margin (10 pF, 200 uA) moves with the layout: 63.5 deg on the old schematic, 78.3 deg on
+the layout of attempt 4 and 57.4 deg now, and the point at 100 pF, 200 uA gave no value now
+(ngspice stopped) where the layout of attempt 4 gave 111.6 deg.
+
+The servo_blk sigma at 0 mA, tt, comes from one seed (sample 19) whose operating point is not
+static: Vout sits at 1.154 V there and pg's current drifts by 574 nA over the 2 us transient. The
+old circuit had the same fault on one seed at 1 mA (0.71 uA, drift 218 nA). The four failed runs
+at 20 mA stop at ngspice's transient operating point ("timestep too small"), as one did before.
+The new circuit from its schematic has such a seed at 0 mA as well (sigma 0.201 uA, one seed at
+0.83 uA with 933 nA of drift; servo_blk at tt with the old deck), so the fault lies in a bench
+that starts from a plain operating point rather than in the layout.
 
 **MIM plates above 30 um.** The generator clips cap_cmim to 30 um a side, so the 39 um Cf was
 drawn with 59 % of its area. Its own arrays left the units after the first unconnected. A larger
