@@ -747,7 +747,7 @@ vout_settled_pct, start-up figures settle_us.
 |---|---|---|---|
 | diff_blk fast_path_sink / fast_path_sign | tt | 123.8 uA / -350.1 mV | 117.5 uA / -346.0 mV |
 | diff_blk fast_path_sink / fast_path_sign | slow_cold | 61.4 uA / -216.4 mV | 64.0 uA / -226.7 mV |
-| servo_blk pg_net_ua sigma, 0 / 1 / 20 mA (20 seeds) | tt | 0.042 / 0.175 / 1 of 20 no value | 0.125 / 0.040 / 4 of 20 no value |
+| servo_blk pg_net_ua sigma, 0 / 1 / 20 mA (20 seeds) | tt | 0.042 / 0.175 / 1 of 20 no value | 0.047 / 0.129 / 3 of 20 no value |
 | servo_blk pg_net_ua sigma, 0 / 1 / 20 mA (20 seeds) | slow_cold | 0.197 / 0.083 / 0.151 | 0.367 / 0.053 / 0.107 (layout of attempt 4) |
 | servo_blk diff_sat_mv, no load | tt / slow_cold | 312.2 / 438.9 mV | 312.2 / 438.8 mV (layout of attempt 4) |
 | step, full range, 20 mA | tt | 187.1 / 125.9 mV / 0.49 % | 174.4 / 132.4 mV / 1.06 % |
@@ -774,10 +774,10 @@ phase margin (10 pF, 200 uA) moves with the layout: 63.5 deg on the old schemati
 the layout of attempt 4 and 57.4 deg now, and the point at 100 pF, 200 uA gave no value now
 (ngspice stopped) where the layout of attempt 4 gave 111.6 deg.
 
-The servo_blk sigma at 0 mA, tt, comes from one seed (sample 19) whose operating point is not
-static: Vout sits at 1.154 V there and pg's current drifts by 574 nA over the 2 us transient. The
-old circuit had the same fault on one seed at 1 mA (0.71 uA, drift 218 nA). The four failed runs
-at 20 mA stop at ngspice's transient operating point ("timestep too small"), as one did before.
+The servo_blk sigma at 1 mA, tt, comes from one seed whose operating point is not static (0.49 uA,
+with pg's current drifting by 494 nA over the 2 us transient). The old circuit had the same fault
+on one seed at 1 mA (0.71 uA, drift 218 nA), and the layout of attempt 4 on one seed at 0 mA
+(sigma 0.125 uA, Vout at 1.154 V, drift 574 nA). The three failed runs at 20 mA stop at ngspice's transient operating point ("timestep too small"), as one did before.
 The new circuit from its schematic has such a seed at 0 mA as well (sigma 0.201 uA, one seed at
 0.83 uA with 933 nA of drift; servo_blk at tt with the old deck), so the fault lies in a bench
 that starts from a plain operating point rather than in the layout.
