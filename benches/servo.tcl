@@ -70,27 +70,45 @@ if {$saved != 1 || $printed != 1} {
     puts stderr "servo: $bench needs one save line and one op line in its .control section"
     exit 1
 }
+# Run, and take the figures only from an operating point that holds still:
+# its transient must move pg's current by under 10 nA in 2 us. With the
+# sign-off's 1e12 ohm shunt a seed's operating point can fail (timestep too
+# small in ngspice's transient fallback), and with 1e15 ohm another seed's can
+# land off its equilibrium (pg drifting 210 nA), so the deck runs with the
+# first and then the second until one holds.
 set deck [file join $env(SIGNOFF_DIR) servo.sp]
-set handle [open $deck w]
-puts $handle "$circuit\n.control\n[join $lines \n]\n.endc\n.end"
-close $handle
-
-# run, pass the deck's figures on, and judge the least Vds - Vdsat
-puts "servo: running $deck"
-if {[catch {
-    set text [measure::run_ngspice $env(SIGNOFF_DIR) $deck]
-    set values [measure::figures $text]
-    set triples [lmap path $probes {
-        set key [string tolower $path]
-        list $path [measure::figure $values "$key\[vds\]"] [measure::figure $values "$key\[vdss\]"]
-    }]
-    lassign [measure::least_margin $triples] margin device
-    set figures {}
-    foreach name {pg_net_ua vout_v pg_drift_na vout_drift_mv} {
-        lappend figures $name [measure::figure $values $name]
+set drift_limit_na 10
+set problems {}
+foreach shunt {{} {option rshunt=1e15}} {
+    set handle [open $deck w]
+    puts $handle "$circuit\n.control\n[string map [list "\nop\n" "\n$shunt\nop\n"] "\n[join $lines \n]\n"].endc\n.end"
+    close $handle
+    puts "servo: running $deck [expr {$shunt eq "" ? "with the sign-off's shunt" : "with a 1e15 ohm shunt"}]"
+    if {[catch {
+        set text [measure::run_ngspice $env(SIGNOFF_DIR) $deck]
+        set values [measure::figures $text]
+        set triples [lmap path $probes {
+            set key [string tolower $path]
+            list $path [measure::figure $values "$key\[vds\]"] [measure::figure $values "$key\[vdss\]"]
+        }]
+        lassign [measure::least_margin $triples] margin device
+        set figures {}
+        foreach name {pg_net_ua vout_v pg_drift_na vout_drift_mv} {
+            lappend figures $name [measure::figure $values $name]
+        }
+    } message]} {
+        lappend problems $message
+        continue
     }
-} message]} {
-    puts stderr "servo: $message"
+    set drift [dict get $figures pg_drift_na]
+    if {abs($drift) <= $drift_limit_na} {
+        set problems {}
+        break
+    }
+    lappend problems "the operating point does not hold: pg's current moves $drift nA in 2 us"
+}
+if {[llength $problems]} {
+    puts stderr "servo: [join $problems {; }]"
     exit 1
 }
 puts "servo: least margin at $device"

@@ -812,6 +812,18 @@ timestep no longer collapses and fails at once on any other error (tests/measure
 at fast_hot seed 9 is left open. It was reached by a temperature step, and whether a real
 disturbance at -40 C can reach it is not known.
 
+**servo_blk operating points that do not hold.** servo_blk reads the current amplifier's net
+current into pg at an operating point and then runs 2 us of transient from it. With boblet_diff
+extracted, every operating point there needs gmin and source stepping, some seeds' points are no
+equilibrium (pg's current moves 36 to 494 nA in the 2 us, against about 1e-5 nA at a point that
+holds), and some fail in ngspice's transient fallback at 20 mA. The bench now takes its figures
+only from a point whose pg current moves under 10 nA in the 2 us, first with the sign-off's
+shunt and then with 1e15 ohm, and fails otherwise. At tt over 20 seeds (`signoff sim servo_blk
+--samples 20`, boblet_diff extracted) that leaves one seed at 1 mA (seed 12, -494 and -277 nA with
+the two shunts) and three at 20 mA without a value, which diff_balance_1ma and diff_balance_20ma
+then report as not measured, and 0.047 uA sigma at no load. A run takes about 15 s against 5 s on
+the schematic block.
+
 ## Layout
 
 **Guard rings that abut.** The first layout of boblet_bias gave every device the generator's
