@@ -111,6 +111,27 @@ Second review
      - range_ready (own row): a 1 to 20 mA step with 1 us edges, starting 3 us after range
        rises, 100 pF, undershoot at most 150 mV at every corner.
 
+   * - S3
+     - With 10 pF and no load left, a 20 mA (2 mA) release lifts Vout to 1.61 V (1.64 V), and
+       in the full range the sink-only boost then fires on the fast fall of Vout while it is
+       0.3 V above target, so a 0.2 us cycle follows. The step rows use 100 pF only, so no row
+       saw it.
+     - High
+     - Open. The sink boost needs a level condition, for instance the OTA's rise detector
+       holding it off while Vout is above target.
+     - release_settled_full and release_settled_low (own rows): Vout within 2 % 9 to 14 us
+       after the release, 10 pF, no load.
+   * - S4
+     - The sign-off's 1e12 ohm shunt turns ngspice's first Newton step from a settled state
+       into NaN at some points, and the fallbacks either fail or stop in the servo's reset,
+       so stab gave no value there. servo_blk's operating points at some seeds are no
+       equilibrium, so their figure means nothing.
+     - Medium
+     - The settled analyses try a 1e15 ohm shunt first and the sign-off's second; servo_blk
+       takes figures only from a point whose pg current holds to 10 nA over 2 us.
+     - pm_full and loop_minimum_phase_full give a value at every point; diff_balance rows
+       report the seeds without a holding point as not measured.
+
 Third review: the first circuit and Revision 2
 ----------------------------------------------
 
