@@ -496,9 +496,11 @@ wrdata $values all
     # minutes and stop with the servo still in reset (slow_cold, full range,
     # no load: 1.149 V against 1.201 V) or fail. A 1e15 ohm shunt converges
     # there at once and reads the same loop where both converge, so it is
-    # tried first and the sign-off's own shunt second.
+    # tried first. Which shunt converges moves from point to point (slow_cold,
+    # low range, 2 mA: 1e13 and 1e16 ohm do, 1e12, 1e14 and 1e15 do not), so
+    # 1e16 ohm comes next and the sign-off's own shunt last.
     set deck [file join $folder $name.sp]
-    foreach shunt {{option rshunt=1e15} {}} {
+    foreach shunt {{option rshunt=1e15} {option rshunt=1e16} {}} {
         set handle [open $deck w]
         puts $handle "$analysis
 * the settled state of the transient
@@ -525,7 +527,7 @@ $control
         if {$shunt eq ""} {
             error $problem
         }
-        puts "$name: $problem; the operating point is sought again with the sign-off's shunt"
+        puts "$name: $problem; the operating point is sought again with the next shunt"
     }
 }
 
