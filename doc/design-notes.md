@@ -933,6 +933,19 @@ The new circuit from its schematic has such a seed at 0 mA as well (sigma 0.201 
 0.83 uA with 933 nA of drift; servo_blk at tt with the old deck), so the fault lies in a bench
 that starts from a plain operating point rather than in the layout.
 
+**Whole circuit on the extracted block, in CI (open).** The clean-clone CI run of the circuit
+with boblet_diff extracted took 337 CPU-minutes (20206 s user) against 150. The extracted block
+has 205 MOS instances against the schematic's 75, because every finger is its own device, and
+543 capacitors; diff_blk took 48 s a run against 13 s, trim 191 s against about 55 s and stab
+88 s against about 20 s. The same run failed rows that the circuit meets on the schematic block:
+range_ready 389.4 mV at fast_hot (50.4 mV on the schematic), startup_overshoot 60.4 mV at
+fast_hot, 100 pF, low range (51.1 mV), pm_low gave no value at fast_hot, 10 pF, 200 uA, low range
+(its settling transient ended at 1.388 V), and 16 of 60 trim runs stopped because the low range
+had not settled 120 us after the switch at 27 C (Vout at 1.27 to 1.30 V, still moving 4 to 16 %
+in 5 us). The whole circuit therefore simulates boblet_diff from its schematic again, and the
+drawn block is judged by its own configuration. The low range's settling on the drawn block is
+the next thing to probe, beside its run time.
+
 **MIM plates above 30 um.** The generator clips cap_cmim to 30 um a side, so the 39 um Cf was
 drawn with 59 % of its area. Its own arrays left the units after the first unconnected. A larger
 capacitor is now drawn as equal square units, each with its own drops.
