@@ -480,6 +480,10 @@ push mirror's own mismatch. A cure that keeps every row will most likely have to
 spread. The small devices of the class-AB core (MBN at 2.8 um x 0.7 um, MA2 at 1 um x 3 um) are
 the first to probe.
 
+In the CI run of the circuit with boblet_diff extracted, seeds 3 and 7 read 0.75 and 0.74 % at tt
+and slow_cold. Every finger of the extracted block is a device with its own draw, so those are
+other samples, and the cause above is not removed.
+
 Note that the kit's mismatch draws follow the netlist order, and that mm_ok=0 on one device
 moves the draws of every later one. With XMfp alone excluded, seed 3 reads 162 nA of servo
 current instead of none, so the spread cannot be split among devices that way. Removing XRs4 in
