@@ -480,8 +480,9 @@ push mirror's own mismatch. A cure that keeps every row will most likely have to
 spread. The small devices of the class-AB core (MBN at 2.8 um x 0.7 um, MA2 at 1 um x 3 um) are
 the first to probe.
 
-In the CI run of the circuit with boblet_diff extracted, seeds 3 and 7 read 0.75 and 0.74 % at tt
-and slow_cold. Every finger of the extracted block is a device with its own draw, so those are
+In the CI run of the circuit with boblet_diff extracted, seeds 3 and 7 read 0.75 to 0.78 % where
+they gave a value (tt seed 3, slow_cold seeds 3 and 7; the other three runs stopped in the low
+range's settling). Every finger of the extracted block is a device with its own draw, so those are
 other samples, and the cause above is not removed.
 
 Note that the kit's mismatch draws follow the netlist order, and that mm_ok=0 on one device
