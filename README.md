@@ -97,10 +97,15 @@ extracted layouts. Every missed row is in signoff/pending with its figure.
 | noise (stretch) | at most 80 uVrms | 286 uVrms | fast_hot | missed, printed |
 | bias_mirror_error (boblet_bias) | at most 5 % | 4.07 % | fast_hot, extracted | met |
 
-The three drawn blocks pass DRC and LVS in their kind-analog configurations (signoff/boblet_bias.toml
-and boblet_ota.toml SIGNOFF PASS, boblet_diff.toml SIGNOFF OPEN on fast_path_sink), and
-layout/rules.py finds no LU.b or wide-metal spacing fault in any of them. doc/soa.md is the
-recorded SOA run at vin 3.6 V, fast_hot (schematic, an earlier circuit).
+The three drawn blocks pass DRC, LVS and their own rows in their kind-analog configurations
+(signoff/boblet_bias.toml, boblet_ota.toml and boblet_diff.toml, each SIGNOFF PASS in the last
+CI run; fast_path_sink reads 64.0 uA worst on the extracted boblet_diff), and layout/rules.py
+finds no LU.b or wide-metal spacing fault in any of them. The whole circuit simulates boblet_diff
+from its schematic: with it extracted, the sign-off took 337 CPU-minutes and lost three rows
+that the schematic meets (design notes, signoff/pending). doc/soa.md is the recorded SOA run at
+vin 3.6 V, fast_hot, and doc/crossings.md the crossing runs, both made with `make soa` and
+`make crossings` on this circuit (the SOA run on the schematic, the crossings with bias, OTA and
+boblet_diff extracted).
 
 ## Sign-off time
 
@@ -152,7 +157,7 @@ SIGNOFF OPEN; SIGNOFF FAIL fails it.
 | path | contents |
 |---|---|
 | ip/ | the blocks, one subcircuit a file, and the divider's generator |
-| benches/ | ngspice decks (whole, step, iq, startup, rangesw, rangeload, stab, psrr, noise), the command benches trim.tcl, stab.tcl, settled.tcl, loopgain.tcl and soa.tcl, block benches under benches/blocks/, the crossings under benches/crossings/, their measurement library under benches/lib/, and times.tcl, which sums each bench's run time |
+| benches/ | ngspice decks (whole, step, iq, startup, rangesw, rangeload, stab, psrr, noise), the command benches trim.tcl, stab.tcl, settled.tcl, loopgain.tcl, servo.tcl and soa.tcl, block benches under benches/blocks/, the crossings under benches/crossings/, their measurement library under benches/lib/, and times.tcl, which sums each bench's run time |
 | signoff/ | the sign-off configuration, the locked limits (an unchanged copy) and the pending list |
 | layout/ | the Magic Tcl script of each drawn block, their shared helpers, the EXTBlock step, the LU.b and wide-metal rule script and the plot script |
 | tests/ | tcltest cases of the measurement library, the SOA listing, the run-time report and the rule script; the planted faults that the sign-off applies (tests/faults/) |
