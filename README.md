@@ -63,35 +63,36 @@ range falls.
 ## Results
 
 The figures below come from the last CI run, `make test` on a clean clone of the final commit
-(2026-12-25, 1598 s wall on 8 cores, SIGNOFF OPEN), with boblet_diff, boblet_pass, boblet_div
-and boblet_ctrl simulated from their schematics and boblet_bias and boblet_ota from their
-extracted layouts. Every missed row is in signoff/pending with its figure.
+(2026-12-25, SIGNOFF OPEN), with boblet_diff, boblet_pass, boblet_div and boblet_ctrl simulated
+from their schematics and boblet_bias and boblet_ota from their extracted layouts. Every missed
+row is in signoff/pending with its figure.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| function_tt, function | at most 2.0 % | 0.94 % | slow_cold | met |
+| function_tt, function | at most 2.0 % | 0.93 % | slow_cold | met |
 | vout_trim | at most 2.0 % | 0.62 % | fast_hot | met |
-| vout_trim_mc | at most 2.0 % | 5.64 %; 2 of 60 runs no value | fast_hot seed 3, -40 C, low range, 2 mA, 3.6 V | missed |
-| vout_untrimmed (stretch) | reported | -0.84 to +0.60 % over the seeds that ran | | printed |
-| pm_full | at least 45 deg | 63.5 deg; 4 of 24 runs no value | tt, 10 pF, 200 uA | missed (no value) |
-| pm_low | at least 45 deg | 73.7 deg | fast_hot, 100 pF, no load | met |
-| loop_minimum_phase_full / _low (own) | within 10 deg of 0 at 1 Hz | -0.93 / -2.43 deg; 4 full-range runs no value | | missed (no value) / met |
-| undershoot_full / overshoot_full | at most 150 mV | 187.1 / 136.2 mV | tt / fast_hot | missed / met |
-| undershoot_low / overshoot_low | at most 150 mV | 213.0 / 349.8 mV | slow_cold / fast_hot | missed |
-| iq_full / iq_low | at most 120 / 20 uA | 67.7 / 14.5 uA | tt | met |
+| vout_trim_mc | at most 2.0 % | 5.64 %; 4 of 60 runs no value | fast_hot seed 3, -40 C, low range, 2 mA, 3.6 V | missed |
+| vout_untrimmed (stretch) | reported | -0.84 to +0.60 % over the runs that gave a value; 4 of 60 no value | | printed |
+| pm_full | at least 45 deg | 82.8 deg | fast_hot, 10 pF, 200 uA | met |
+| pm_low | at least 45 deg | 73.8 deg; 1 of 18 runs no value | fast_hot, 100 pF, no load; no value at fast_hot, 10 pF, 200 uA | missed (no value) |
+| loop_minimum_phase_full / _low (own) | within 10 deg of 0 at 1 Hz | -0.93 / -2.43 deg; 1 low-range run no value | | met / missed (no value) |
+| undershoot_full / overshoot_full | at most 150 mV | 177.3 / 137.1 mV | slow_cold / fast_hot | missed / met |
+| undershoot_low / overshoot_low | at most 150 mV | 193.6 / 346.2 mV | slow_cold / fast_hot | missed |
+| release_settled_full / _low (own) | at most 2 % | 22.5 / 25.6 % | fast_hot / tt, 10 pF | missed |
+| iq_full / iq_low | at most 120 / 20 uA | 68.5 / 14.8 uA | tt | met |
 | loop_gain_dc | at least 40 dB | 88.3 dB | slow_cold, 1.8 V, 20 mA | met |
 | ota_saturation / pass_saturation | at least 0 mV | 131 / 262 mV | slow_cold, 1.8 V, 20 mA | met |
 | ota_saturation_noload (own) | at least 0 mV | 220 mV | fast_hot, no load | met |
 | startup_full / startup_low | at most 20 us | 30.7 / 31.1 us | slow_cold | missed |
-| startup_overshoot | at most 60 mV | 52.2 mV | fast_hot, 10 pF, low range | met |
-| range_switch | at most 40 mV | 425 mV | fast_hot, 100 pF | missed |
-| range_ready (own) | at most 150 mV | 143.5 mV | slow_cold | met |
-| fast_path_sign / fast_path_sink (own) | at most -10 mV / at least 50 uA | -216 mV / 61.4 uA | slow_cold | met on the schematic |
-| fast_path_sink, boblet_diff extracted | at least 50 uA | 23.1 uA | slow_cold | missed |
+| startup_overshoot (own) | at most 60 mV | 52.0 mV | fast_hot, 10 pF, low range | met |
+| range_switch | at most 40 mV | 389 mV | fast_hot, 100 pF | missed |
+| range_ready (own) | at most 150 mV | 133.2 mV | slow_cold | met |
+| fast_path_sign / fast_path_sink (own) | at most -10 mV / at least 50 uA | -244 mV / 68.3 uA | slow_cold | met |
+| fast_path_sink, boblet_diff extracted | at least 50 uA | 64.0 uA | slow_cold | met |
 | ota_slew_fall / ota_slew_rise (own) | at least 1 V/us | 1.42 / 1.49 V/us | slow_cold | met |
-| diff_balance_0ma / 1ma / 20ma (own) | sigma at most 0.12 / 0.19 / 0.68 uA | 0.042 / 0.175 uA / no value on 1 of 20 seeds | tt | met / met / missed |
-| diff_saturation_noload (own) | at least 0 mV | 133 mV | fast_hot | met |
-| settled-Vout rows (own) | at most 2 % | 1.32 % | step, iq, start-up and range switch | met |
+| diff_balance_0ma / 1ma / 20ma (own) | sigma at most 0.12 / 0.19 / 0.68 uA | 0.042 / 0.042 / 0.042 uA | tt | met |
+| diff_saturation_noload (own) | at least 0 mV | 134 mV | fast_hot | met |
+| settled-Vout rows (own) | at most 2 % | 1.78 % | step, low range, fast_hot | met |
 | trim_step_min / trim_step_max (own) | 0.9 to 1.1 % a code | 0.94 / 1.07 % | div_blk | met |
 | psrr_1k (stretch) | at least 40 dB | 44.9 dB | slow_cold | met, printed |
 | noise (stretch) | at most 80 uVrms | 286 uVrms | fast_hot | missed, printed |

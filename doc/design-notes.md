@@ -325,7 +325,11 @@ boost reacts to the slope of Vout alone and so fires while Vout is 0.3 V above i
 10 pF a real load edge falls just as fast, so no slope threshold separates the two. The sink
 boost needs a level condition, for instance the OTA's rise detector holding it off while Vout is
 above target. The step bench now watches Vout until 60 us, and the rows release_settled_full and
-release_settled_low judge that window.
+release_settled_low judge that window. Since the sink boost's copies were doubled and its output halved for the
+drawn block, a cycle of the same kind also shows where no load is released: the stab bench's
+settling transient at fast_hot, 10 pF, 200 uA, low range ends at 1.418 V, so that pm_low point
+gives no value (80.5 degrees on the earlier circuit), and trim's fast_hot seed 5 has not settled
+120 us after the switch to the low range at 27 C (1.138 V, clean-clone CI run, schematic diff).
 
 **Loop gain at zero load with the OTA extracted.** With the extracted OTA the stab bench reads a
 loop gain that is not minimum-phase at zero load (phase +43 degrees at 100 Hz and +246 degrees at
