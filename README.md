@@ -62,7 +62,7 @@ range falls.
 
 ## Results
 
-The figures below come from the last CI run, `make test` on a clean clone of the final commit
+The figures below come from the last CI run, `make test` on a clean clone of commit c52b5bc (later commits change only documents and the wording of one pending row)
 (2026-12-25, SIGNOFF OPEN), with boblet_diff, boblet_pass, boblet_div and boblet_ctrl simulated
 from their schematics and boblet_bias and boblet_ota from their extracted layouts. Every missed
 row is in signoff/pending with its figure.
@@ -110,28 +110,32 @@ boblet_diff extracted).
 
 ## Sign-off time
 
-The last CI run took 1598 s wall on 8 cores and 11811 CPU-seconds (11703 s user, 108 s system),
-or 197 CPU-minutes against the 150 that a 2-core CI machine allows; signoff/pending holds that
-row. Each bench's share of the models configuration, from `make times` in that run:
+The last CI run took 988 s wall on 8 cores and 6947 CPU-seconds (6887 s user, 60 s system), or
+116 CPU-minutes against the 150 that a 2-core CI machine allows. Each bench's share of the models
+configuration, from `make times` in that run:
 
 | bench | runs | seconds | mean a run | longest run | share |
 |---|---|---|---|---|---|
-| trim | 63 | 7910 | 126 | 180 | 69.3 % |
-| stab | 42 | 1887 | 45 | 360 | 16.5 % |
-| rangesw | 6 | 369 | 62 | 168 | 3.2 % |
-| servo_blk | 61 | 330 | 5 | 44 | 2.9 % |
-| startup | 24 | 290 | 12 | 19 | 2.5 % |
-| step | 6 | 160 | 27 | 33 | 1.4 % |
-| rangeload | 3 | 113 | 38 | 48 | 1.0 % |
-| whole | 3 | 67 | 22 | 27 | 0.6 % |
-| loopgain | 2 | 64 | 32 | 49 | 0.6 % |
-| psrr | 3 | 58 | 19 | 24 | 0.5 % |
-| noise | 3 | 56 | 19 | 25 | 0.5 % |
-| ota_blk | 3 | 41 | 14 | 14 | 0.4 % |
-| diff_blk | 3 | 40 | 13 | 14 | 0.4 % |
-| iq | 2 | 30 | 15 | 18 | 0.3 % |
-| div_blk | 3 | 6 | 2 | 2 | 0.1 % |
-| all | 227 | 11421 | | | 100 % |
+| trim | 63 | 3547 | 56 | 437 | 53.1 % |
+| stab | 42 | 1418 | 34 | 338 | 21.2 % |
+| step | 12 | 402 | 34 | 92 | 6.0 % |
+| rangesw | 6 | 359 | 60 | 162 | 5.4 % |
+| servo_blk | 61 | 284 | 5 | 14 | 4.3 % |
+| startup | 24 | 270 | 11 | 15 | 4.0 % |
+| rangeload | 3 | 113 | 38 | 48 | 1.7 % |
+| whole | 3 | 52 | 17 | 19 | 0.8 % |
+| noise | 3 | 49 | 16 | 17 | 0.7 % |
+| psrr | 3 | 49 | 16 | 17 | 0.7 % |
+| ota_blk | 3 | 40 | 13 | 14 | 0.6 % |
+| diff_blk | 3 | 37 | 12 | 13 | 0.6 % |
+| loopgain | 2 | 32 | 16 | 17 | 0.5 % |
+| iq | 2 | 21 | 10 | 13 | 0.3 % |
+| div_blk | 3 | 7 | 2 | 3 | 0.1 % |
+| all | 233 | 6680 | | | 100 % |
+
+With boblet_diff simulated from its layout in the whole circuit, the same sign-off took 337
+CPU-minutes (trim 191 s a run, stab 88 s), which is why the whole circuit simulates it from its
+schematic (design notes).
 
 ## Running it
 
