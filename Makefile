@@ -9,12 +9,12 @@ CONFIGS := signoff/boblet_bias.toml signoff/boblet_ota.toml signoff/boblet_diff.
 LAYOUTS := boblet_bias boblet_ota boblet_diff
 UNITS := $(wildcard tests/*.test)
 
-.PHONY: all whole test unit layout rules signoff pending times divider soa crossings plots clean
+.PHONY: all whole test unit layout fingers rules signoff pending times divider soa crossings plots clean
 
 # the whole circuit at the typical corner, printing its figures
 all: whole
 
-whole: layout
+whole: fingers
 	$(SIGNOFF) sim signoff/boblet.toml whole --corner tt
 
 # unit tests, the drawn blocks and their rule script, then the sign-off of every configuration
@@ -38,11 +38,19 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py ip/%.spice
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: $* was not written"; exit 1; }
 	$(PYTHON) layout/extblock.py $@
 
+# the whole circuit's netlists: Magic's extraction with its fingers joined
+fingers: $(LAYOUTS:%=build/fingers/%.spice)
+
+build/fingers/%.spice: build/layout/%.gds layout/fingers.py signoff/%.toml
+	@mkdir -p build/fingers
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/fingers.py build/extracted/$*.spice $@
+
 # LU.b and the wide-metal spacing on every drawn block
 rules: layout
 	@for cell in $(LAYOUTS); do $(PYTHON) layout/rules.py build/layout/$$cell.gds $$cell || exit 1; done
 
-signoff: layout
+signoff: layout fingers
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -4,12 +4,7 @@
 source [file join [file dirname [info script]] lib measure.tcl]
 
 # read the corner and the row's point
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        puts stderr "loopgain: $name is not set"
-        exit 2
-    }
-}
+measure::require_env loopgain {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
 set root [file normalize [file join [file dirname [info script]] ..]]
 set range [expr {[info exists env(SIGNOFF_RANGE)] ? $env(SIGNOFF_RANGE) : 1}]
 set iload [expr {[info exists env(SIGNOFF_ILOAD)] ? $env(SIGNOFF_ILOAD) : "20m"}]

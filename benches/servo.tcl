@@ -3,12 +3,7 @@
 
 source [file join [file dirname [info script]] lib measure.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "servo: $name is not set"
-        exit 2
-    }
-}
+measure::require_env servo {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
 set root [file normalize [file join [file dirname [info script]] ..]]
 set bench $root/benches/blocks/servo_tb.sp
 
@@ -78,39 +73,37 @@ if {$saved != 1 || $printed != 1} {
 # first and then the second until one holds.
 set deck [file join $env(SIGNOFF_DIR) servo.sp]
 set drift_limit_na 10
-set problems {}
-foreach shunt {{} {option rshunt=1e15}} {
+proc held_op {deck circuit lines probes drift_limit_na shunt} {
+    global env
     set handle [open $deck w]
     puts $handle "$circuit\n.control\n[string map [list "\nop\n" "\n$shunt\nop\n"] "\n[join $lines \n]\n"].endc\n.end"
     close $handle
     puts "servo: running $deck [expr {$shunt eq "" ? "with the sign-off's shunt" : "with a 1e15 ohm shunt"}]"
-    if {[catch {
-        set text [measure::run_ngspice $env(SIGNOFF_DIR) $deck]
-        set values [measure::figures $text]
-        set triples [lmap path $probes {
-            set key [string tolower $path]
-            list $path [measure::figure $values "$key\[vds\]"] [measure::figure $values "$key\[vdss\]"]
-        }]
-        lassign [measure::least_margin $triples] margin device
-        set figures {}
-        foreach name {pg_net_ua vout_v pg_drift_na vout_drift_mv} {
-            lappend figures $name [measure::figure $values $name]
-        }
-    } message]} {
-        lappend problems $message
-        continue
+    set text [measure::run_ngspice $env(SIGNOFF_DIR) $deck]
+    set values [measure::figures $text]
+    set triples [lmap path $probes {
+        set key [string tolower $path]
+        list $path [measure::figure $values "$key\[vds\]"] [measure::figure $values "$key\[vdss\]"]
+    }]
+    set figures {}
+    foreach name {pg_net_ua vout_v pg_drift_na vout_drift_mv} {
+        lappend figures $name [measure::figure $values $name]
     }
     set drift [dict get $figures pg_drift_na]
-    if {abs($drift) <= $drift_limit_na} {
-        set problems {}
-        break
+    if {abs($drift) > $drift_limit_na} {
+        error "the operating point does not hold: pg's current moves $drift nA in 2 us"
     }
-    lappend problems "the operating point does not hold: pg's current moves $drift nA in 2 us"
+    return [list [measure::least_margin $triples] $figures]
 }
-if {[llength $problems]} {
-    puts stderr "servo: [join $problems {; }]"
+if {[catch {
+    measure::try_shunts servo {{} {option rshunt=1e15}} \
+        [list held_op $deck $circuit $lines $probes $drift_limit_na]
+} result]} {
+    puts stderr "servo: $result"
     exit 1
 }
+lassign $result least figures
+lassign $least margin device
 puts "servo: least margin at $device"
 foreach {name value} $figures {
     puts "$name = $value"

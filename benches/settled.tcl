@@ -13,12 +13,7 @@ if {[llength $argv] < 2} {
     puts stderr "usage: tclsh benches/settled.tcl DECK OUTPUT \[MEASURE ...\]"
     exit 2
 }
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "settled: $name is not set"
-        exit 2
-    }
-}
+measure::require_env settled {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
 lassign $argv deck output
 set deck [file normalize $deck]
 set name [file rootname [file tail $deck]]

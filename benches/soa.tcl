@@ -1,14 +1,10 @@
 #!/usr/bin/env tclsh
 # BOBLET SOA record
 
+source [file join [file dirname [info script]] lib measure.tcl]
 source [file join [file dirname [info script]] lib soa.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-    if {![info exists env($name)]} {
-        puts stderr "soa: $name is not set"
-        exit 2
-    }
-}
+measure::require_env soa {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER}
 set root [file normalize [file join [file dirname [info script]] ..]]
 proc slurp {path} {
     set handle [open $path]

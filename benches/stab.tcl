@@ -3,12 +3,7 @@
 
 source [file join [file dirname [info script]] lib measure.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "stab: $name is not set"
-        exit 2
-    }
-}
+measure::require_env stab {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
 set folder $env(SIGNOFF_DIR)
 set deck [file normalize [file join [file dirname [info script]] stab.sp]]
 set loop [file join $folder stab.loop.txt]

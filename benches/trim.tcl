@@ -3,12 +3,7 @@
 
 source [file join [file dirname [info script]] lib measure.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "trim: $name is not set"
-        exit 2
-    }
-}
+measure::require_env trim {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
 set root [file normalize [file join [file dirname [info script]] ..]]
 set folder $env(SIGNOFF_DIR)
 set target 1.2

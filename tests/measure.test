@@ -7,7 +7,8 @@ namespace import ::tcltest::*
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] boblet-measure-[pid]]
 file mkdir $scratch
 configure -tmpdir $scratch
-source [file join [file dirname [info script]] .. benches lib measure.tcl]
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib measure.tcl]
 
 # numbers to six digits, words as they are
 proc rounded {values} {
@@ -445,6 +446,45 @@ test judged-4 {a dummy, drain and source on one net, is left out} {
 test judged-5 {garbled nets fail} -body {
     measure::judged_device {out da} {fall}
 } -returnCodes error -match glob -result {garbled nets*}
+
+# the shunt sequence of the settled analyses and the servo bench
+proc shunt_attempt {accepted shunt} {
+    if {$shunt ni $accepted} {
+        error "rejected $shunt"
+    }
+    return "op with $shunt"
+}
+
+test shunts-1 {the first accepted shunt gives the result} {
+    measure::try_shunts bench {1e15 1e16 1e12} {shunt_attempt {1e15 1e12}}
+} {op with 1e15}
+
+test shunts-2 {a rejected shunt is passed over for the next} -body {
+    measure::try_shunts bench {1e15 1e16 1e12} {shunt_attempt {1e12}}
+} -output "bench: rejected 1e15; trying the next shunt\nbench: rejected 1e16; trying the next shunt\n" -result {op with 1e12}
+
+test shunts-3 {when every shunt is rejected the error gives each problem} -body {
+    measure::try_shunts bench {1e15 1e16} {shunt_attempt {}}
+} -output "bench: rejected 1e15; trying the next shunt\n" -returnCodes error -result {rejected 1e15; rejected 1e16}
+
+test shunts-4 {no shunt to try fails} -body {
+    measure::try_shunts bench {} {shunt_attempt {1e15}}
+} -returnCodes error -result {no shunt to try}
+
+test shunts-5 {an empty shunt entry, the sign-off's own, is tried like any other} {
+    measure::try_shunts bench {{} 1e15} {shunt_attempt {{}}}
+} {op with }
+
+# the environment check of the command benches
+test env-1 {a missing variable exits 2 and names it} -body {
+    set script [makeFile "source [file join $root benches lib measure.tcl]\nmeasure::require_env bench {PATH BOBLET_NOT_SET}\nputs ran" require.tcl]
+    list [catch {exec [info nameofexecutable] $script} text options] [lindex [dict get $options -errorcode] end] $text
+} -result {1 2 {bench: BOBLET_NOT_SET is not set}}
+
+test env-2 {every variable set lets the bench run} -body {
+    set script [makeFile "source [file join $root benches lib measure.tcl]\nmeasure::require_env bench {PATH}\nputs ran" require.tcl]
+    exec [info nameofexecutable] $script
+} -result ran
 
 cleanupTests
 file delete -force $scratch

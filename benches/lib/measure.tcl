@@ -7,6 +7,42 @@ proc measure::is_number {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }
 
+# Stop with exit code 2 unless every environment variable in NAMES is set
+proc measure::require_env {bench names} {
+    global env
+    set missing {}
+    foreach name $names {
+        if {![info exists env($name)]} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing]} {
+        puts stderr "$bench: [join $missing {, }] [expr {[llength $missing] > 1 ? "are" : "is"}] not set"
+        exit 2
+    }
+}
+
+# Call ATTEMPT with each entry of SHUNTS appended, in turn, until one returns
+# without an error, and return its result. An attempt rejects its shunt by
+# raising an error that says why; the problems of every shunt make the error
+# raised when none is accepted.
+proc measure::try_shunts {bench shunts attempt} {
+    if {![llength $shunts]} {
+        error "no shunt to try"
+    }
+    set problems {}
+    foreach shunt $shunts {
+        if {![catch {{*}$attempt $shunt} result]} {
+            return $result
+        }
+        lappend problems $result
+        if {[llength $problems] < [llength $shunts]} {
+            puts "$bench: $result; trying the next shunt"
+        }
+    }
+    error [join $problems "; "]
+}
+
 # Read the devices of one subcircuit from a netlist text: a list of
 # {name model nets}, nets as {d g s b}. Continuation lines are joined first.
 proc measure::subckt_devices {text cell} {
@@ -500,11 +536,18 @@ wrdata $values all
     # low range, 2 mA: 1e13 and 1e16 ohm do, 1e12, 1e14 and 1e15 do not), so
     # 1e16 ohm comes next and the sign-off's own shunt last.
     set deck [file join $folder $name.sp]
-    foreach shunt {{option rshunt=1e15} {option rshunt=1e16} {}} {
-        set handle [open $deck w]
-        puts $handle "$analysis
+    set analysis "$analysis
 * the settled state of the transient
-[join [measure::twin_nodesets $nodesets $twin] \n]
+[join [measure::twin_nodesets $nodesets $twin] \n]"
+    return [measure::try_shunts $name {{option rshunt=1e15} {option rshunt=1e16} {}} \
+        [list measure::settled_op $folder $deck $analysis $control $may_fail $output $settled]]
+}
+
+# Run the analysis deck of settle_and_run with SHUNT before its op, and
+# return its log's text if the op puts OUTPUT within 1 % of SETTLED
+proc measure::settled_op {folder deck analysis control may_fail output settled shunt} {
+    set handle [open $deck w]
+    puts $handle "$analysis
 .control
 set num_threads=1
 $shunt
@@ -514,21 +557,13 @@ echo vout_op_v = \$&settle_output
 $control
 .endc
 .end"
-        close $handle
-        if {[catch {measure::run_ngspice $folder $deck $may_fail} text]} {
-            set problem $text
-        } else {
-            set op [measure::figure [measure::figures $text] vout_op_v]
-            if {abs($op - $settled) <= 0.01*abs($settled) + 1e-3} {
-                return $text
-            }
-            set problem "the operating point puts $output at $op V, not at the settled $settled V"
-        }
-        if {$shunt eq ""} {
-            error $problem
-        }
-        puts "$name: $problem; the operating point is sought again with the next shunt"
+    close $handle
+    set text [measure::run_ngspice $folder $deck $may_fail]
+    set op [measure::figure [measure::figures $text] vout_op_v]
+    if {abs($op - $settled) > 0.01*abs($settled) + 1e-3} {
+        error "the operating point puts $output at $op V, not at the settled $settled V"
     }
+    return $text
 }
 
 # A PWL source text for a level that starts at INITIAL and moves to each
