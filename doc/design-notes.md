@@ -955,6 +955,29 @@ in 5 us). The whole circuit therefore simulates boblet_diff from its schematic a
 drawn block is judged by its own configuration. The low range's settling on the drawn block is
 the next thing to probe, beside its run time.
 
+**Fingers joined for the whole circuit.** Most of that run time was the fingers, not the
+wiring. The sign-off takes a project's own extracted netlist when it matches the schematic and
+keeps Magic's capacitance, so `make fingers` runs `signoff extract` on each drawn block and
+layout/fingers.py joins the fingers that share drain, gate, source, bulk, model and length into
+one device with ng fingers (w, ad, as, pd and ps add, and a finger with drain and source
+exchanged adds its areas to the other side). boblet_diff goes from 205 MOS to 52, the OTA from
+105 to 26 and the bias from 19 to 13, and every capacitor stays. Each finger's mismatch is then
+drawn once for the whole device, which has the same spread because the kit scales it with
+1/sqrt(w l). On the joined netlist (`signoff sim`, bias, OTA and boblet_diff extracted) stab runs
+13 s a point at fast_hot, step 25 s a run and trim 82 s a run at tt against 56 s on the schematic
+block, and the figures of the per-finger netlist come back: range_ready 389.1 mV at fast_hot,
+step_settled_low 2.33 % at fast_hot, startup_overshoot 59.6 mV at fast_hot (100 pF, low range)
+and one of three trim runs at tt (seed 3) with its low range unsettled at 27 C.
+
+**The low-range cycle on the drawn block (open).** Probes of the rangeload deck at fast_hot
+(100 pF, low range, 1 mA from 20 us) show that range_ready's 389 mV is no undershoot of the
+range switch. After the 1 mA edge the sink boost fires, as it should, and from then on Vout swings
+between 1.27 and 1.48 V every 0.25 us, the cycle of the release at 10 pF (above). Averaged over
+35 to 40 us Vout reads 1.379 V, which the deck takes for its level before the switch. The
+schematic block settles at 1.200 V in the same deck. pg sits near 2.78 V throughout, with the OTA
+sourcing 2 to 6 uA and the current amplifier swinging between +7 and -51 uA into pg within each
+period.
+
 **MIM plates above 30 um.** The generator clips cap_cmim to 30 um a side, so the 39 um Cf was
 drawn with 59 % of its area. Its own arrays left the units after the first unconnected. A larger
 capacitor is now drawn as equal square units, each with its own drops.
