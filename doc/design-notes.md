@@ -833,6 +833,15 @@ the two shunts) and three at 20 mA without a value, which diff_balance_1ma and d
 then report as not measured, and 0.047 uA sigma at no load. A run takes about 15 s against 5 s on
 the schematic block.
 
+**ibd below ground after disable (open).** doc/soa.md lists 4.15 V across the bias block's ibd
+source XMd at vin 3.6 V, more than the supply. Probes of the SOA deck (fast_hot, schematic) show
+ibd falling from 0.48 V to -0.55 V between 86 and 89 us, after the disable at 85 us, and staying
+there until the run ends. With fen low the parked Cf section XCf1 hangs on xp through XMh, and xp
+on ibd through XRp. As Vout decays to ground the section pulls xp and ibd down with it, and with
+the bias off nothing holds ibd until the drain junction of XMbi clamps it at -0.55 V. The charge
+is that of a 0.5 pF section over 1.2 V, so the junction conducts a few pC once each disable. A
+switch that grounds xp while the block is off would remove it. No row judges it yet.
+
 ## Layout
 
 **Guard rings that abut.** The first layout of boblet_bias gave every device the generator's
