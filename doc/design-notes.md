@@ -839,7 +839,7 @@ ibd falling from 0.48 V to -0.55 V between 86 and 89 us, after the disable at 85
 there until the run ends. With fen low the parked Cf section XCf1 hangs on xp through XMh, and xp
 on ibd through XRp. As Vout decays to ground the section pulls xp and ibd down with it, and with
 the bias off nothing holds ibd until the drain junction of XMbi clamps it at -0.55 V. The charge
-is that of a 0.5 pF section over 1.2 V, so the junction conducts a few pC once each disable. A
+is that of the section (22.8 um square, about 0.8 pF) over 1.2 V, so the junction conducts about 1 pC at each disable. A
 switch that grounds xp while the block is off would remove it. No row judges it yet.
 
 ## Layout
