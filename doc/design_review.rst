@@ -228,3 +228,68 @@ amplifier and OTA were worked by hand. Revision 2 of the plan carries each fix.
      - High
      - 150 CPU-minutes in all, with budgets for each bench.
      - CI's wall and CPU time and each bench's share in the README.
+
+Fourth review: the level flag
+-----------------------------
+
+The level flag adds one port to Revision 2, from boblet_ota to boblet_diff, so the change was
+reviewed against the specification before it was kept. The review read the netlists, ran the
+schematic with offsets forced on the flag's devices (by-hand decks, 200 us), and worked the
+matching by hand. The change it read set the threshold with a copy of ibd in boblet_diff; the
+fixes below are in the kept circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Servo lock: an 11 mV offset on the threshold device (XMhq, about 2 sigma against ibd's
+       diode in the low range) lets the flag conduct at rest, and the 2.5x servo sink then holds
+       sv at its rail and Vout 22 to 33 mV high (tt, low range, no load, 100 pF; full range at
+       16 mV). The step and iq windows are too short to see it.
+     - High
+     - Threshold set inside the OTA, 0.4x of its source against 0.55x of its sink (1.375x,
+       about 5.5 sigma); servo sink cut to 0.6x of the flag, under the 1.375x at which it
+       cancels the replicas' slope, so an offset only moves the servo's balance.
+     - By-hand decks with -8, -16 and -24 mV on the sink copy, 250 us, tt, slow_cold and
+       fast_hot, low and full range, no load and after a 2 mA release; vout_trim_mc.
+   * - L2
+     - The rest ratio of the old threshold drifts from 0.79 to 0.88 over corners and supply
+       (design 0.80), so the lock of L1 comes within 1.5 sigma in the low range at 2 mA.
+     - Medium
+     - As L1: both copies in one block, where the servo sets the rest ratio to 1.
+     - As L1.
+   * - L3
+     - The flag's copies draw 0.57 uA more in the full range and 0.14 uA in the low range.
+     - Low
+     - None.
+     - iq_low.
+   * - L4
+     - The flag does not close range_switch (110 to 214 mV on the schematic): on the switch to
+       the low range it stays off and the dip comes from the sink path.
+     - Low
+     - None in this change.
+     - range_switch.
+   * - L5
+     - nb is the boost's fast node, and the layout placed XMhl, whose drain is on nb, among the
+       NMOS not yet placed, away from the boost group; 16 fF more on nb once cut fast_path_sink
+       at slow_cold from 58.8 to 39.5 uA.
+     - Medium
+     - XMhl placed in the boost group at the start of the lower band.
+     - fast_path_sink on the extracted block (boblet_diff configuration).
+   * - L6
+     - The flag is a new path from the OTA's output current to pg, and XMh3 adds about 16 % to
+       the gate area on the OTA's mirror node, lowering that pole by about 14 %.
+     - Medium
+     - None; the path is open at every rest point.
+     - pm_full, pm_low and the phase at 1 Hz on the extracted core.
+   * - L7
+     - With the flag off XMh3 holds about 3.5 V across its channel at vin 3.6 V.
+     - Low
+     - None.
+     - The recorded SOA run (`make soa`).

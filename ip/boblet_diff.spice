@@ -1,5 +1,5 @@
 * boblet_diff: differentiator and current amplifier
-.subckt boblet_diff vin vss vout pg ibd fen srv pu
+.subckt boblet_diff vin vss vout pg ibd fen srv pu high
 
 * bias from ibd: 2.0 uA full, 0.5 uA low
 XMbi ibd ibd vss vss sg13_hv_nmos w=6u l=2u ng=6
@@ -88,6 +88,32 @@ XCg preg vss cap_cmim w=18u l=18u
 * The pair is off while pu is low, so the block bench still sees the boost.
 XMhr nb relb bh vss sg13_hv_nmos w=1u l=0.6u ng=1
 XMhp bh pu vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+
+* level flag from the OTA: sink boost held, push added
+* With 10 pF and no load the output falls on the bleed as fast as on a load
+* edge, and a boost fired there lifted Vout high again, a cycle of about
+* 0.2 us. The OTA's flag current enters XMhd while Vout is some 25 mV or more
+* above target; XMhl takes 4x it from nb, and XMqo pushes 4x into pg. A 13x
+* hold delayed the boost for a 20 mA edge that came while the range switch
+* still held Vout high, and a 16x push turned the zero-load start-up in the
+* low range into a slow cycle.
+XMhd high high vss vss sg13_hv_nmos w=1u l=4u ng=1
+XMhl nb high vss vss sg13_hv_nmos w=0.6u l=0.6u ng=1
+XMqc qd high vss vss sg13_hv_nmos w=2u l=4u ng=2
+XMqd qd qd vin vin sg13_hv_pmos w=1u l=1u ng=1
+XMqo pg qd vin vin sg13_hv_pmos w=2u l=1u ng=2
+
+* servo kept from winding on the flag
+* A release with 10 pF in the low range leaves the OTA sourcing its whole
+* branch for about 2 us, which wound the servo's push up by some 0.5 uA at
+* pg, and Vout then settled 40 to 50 mV low for tens of microseconds. XMkc
+* sinks 0.6x the flag current from sv, about half the replicas' push at full
+* steer. It stays well under 1.375x, the gain at which it cancels the
+* replicas' slope, so that a threshold offset which lets the flag conduct at
+* rest only moves the servo's balance. At 2.5x, with the threshold then set
+* by a copy of ibd here, an 11 mV offset on that copy held sv at its rail
+* and Vout 22 to 33 mV high.
+XMkc sv high vss vss sg13_hv_nmos w=0.6u l=4u ng=1
 
 * reset timer: pu delayed by rhigh and cmim, charged only while pu is high
 * The first inverter is long, to cap its current while dl passes mid-rail.

@@ -1,5 +1,5 @@
 * boblet_ota: error amplifier
-.subckt boblet_ota vin vss inp inn out vbp srv
+.subckt boblet_ota vin vss inp inn out vbp srv high
 
 * tail, two bias units: 4 uA full, 1 uA low
 * The tail is fixed. No current that follows pg reaches it, because any such
@@ -64,4 +64,13 @@ XMbr out risegate vin vin sg13_hv_pmos w=20u l=0.5u ng=10
 * amplifier's servo nulls their difference on srv, and so the output's.
 XMr1 srv da vss vss sg13_hv_nmos w=4u l=4u ng=1
 XMr3 srv dc vin vin sg13_hv_pmos w=16u l=2u ng=2
+
+* level flag for the current amplifier: source copy against sink copy
+* The flag carries 0.4 Isource - 0.55 Isink, so it conducts once the output
+* sources 1.375x what it sinks, Vout some 25 mV or more above target. Both
+* copies sit in this block, so the threshold rests on matching within it;
+* set against a copy of ibd in boblet_diff it lay within 2 sigma of the
+* balance in the low range.
+XMh3 high dc vin vin sg13_hv_pmos w=12.8u l=2u ng=2
+XMh1 high da vss vss sg13_hv_nmos w=4.4u l=4u ng=1
 .ends boblet_ota

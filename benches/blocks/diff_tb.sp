@@ -41,7 +41,8 @@ vpud pud 0 0
 rpud pud pudiff 1k
 rsrv srv 0 1g
 
-x1 vin 0 vsns pgpin ibd fen srv pudiff boblet_diff
+* level flag at ground: the sink boost is not held
+x1 vin 0 vsns pgpin ibd fen srv pudiff 0 boblet_diff
 
 .control
 set num_threads=1

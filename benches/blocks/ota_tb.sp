@@ -30,7 +30,7 @@ xcinp inp 0 cparasitic c=0.2p
 
 * servo node held mid-rail, as the current amplifier's integrator holds it
 vsrv srv 0 {vdd/2}
-xota vinota 0 inp inn out vbp srv boblet_ota
+xota vinota 0 inp inn out vbp srv high boblet_ota
 vout out pg 0
 
 * pg load: the pass array with its Miller cmim, vout held; switches off as in the low range

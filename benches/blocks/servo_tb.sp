@@ -29,8 +29,8 @@ rtrim1 trims trim1 1k
 rtrim0 trims trim0 1k
 
 xbias vin 0 ibias bon fen vbp ibd boblet_bias
-xota vin 0 fb vref pg vbp srv boblet_ota
-xdiff vin 0 vout pgd ibd fen srv pu boblet_diff
+xota vin 0 fb vref pg vbp srv high boblet_ota
+xdiff vin 0 vout pgd ibd fen srv pu high boblet_diff
 vpgd pgd pg 0
 xpass vin 0 vout pg swg pu boblet_pass
 xdiv vin 0 vout fb trim3 trim2 trim1 trim0 fen boblet_div

@@ -13,7 +13,9 @@ is class AB with a constant quiescent; a slow servo holds its push and sink in b
 the OTA's output current, and a sink-only boost carries the large edge. In the full range an edge
 detector on the output drives a push boost into the pass gate as the output rises fast. The OTA's tail is
 fixed, and a feed-forward output boost adds up to about 20 uA into the pass gate, either way,
-when the input error leaves a 60 mV dead zone.
+when the input error leaves a 60 mV dead zone. A level flag from the OTA, raised while it sources
+1.375 times what it sinks (the output some 25 mV above target), holds the sink boost off, so an
+unloaded 10 pF output falling on its bleed after a release cannot fire it.
 
 Every block is a hand-written SPICE subcircuit of sg13_hv devices, rppd resistors and cap_cmim
 capacitors, with estimated wire loads (cparasitic) on the long nets. The divider netlist is typed
@@ -24,11 +26,12 @@ out by a short script (ip/gen_div.tcl) beside it.
 ```
  vin ──┬──────────────┬──────────────────────────────┬─────────────────────────┐
        │              │                              │                         │
- ibias ─►[bias]── vbp ─►[ota] out ─────── pg ────────►[pass] seg 0 on vin       │
-       │        ibd ──►[diff]── sink Ai·i, push ──►pg       seg 1-9 via source   │
- en ───►[ctrl]── bon, pu, fen, swg                          switches (swg)     │
- range ►[ctrl]                                              pull-up on pu      │
- vref ─►[ctrl: soft start]── vrs ─► ota (-)                      │              │
+ ibias ─►[bias]── vbp ─►[ota] out ─────── pg ────────►[pass] seg 0 on vin      │
+       │        ibd ──►[diff]◄── high, level flag         seg 1-9 via source   │
+       │               [diff]── sink Ai·i, push ──►pg     switches (swg)       │
+ en ───►[ctrl]── bon, pu, fen, swg                          pull-up on pu      │
+ range ►[ctrl]                                                                 │
+ vref ─►[ctrl: soft start]── vrs ─► ota (-)                      │             │
                       fb ─► ota (+)                             vout ──────────┼──► load
                       │          [diff] Cf ◄── vsns (Kelvin sense of vout) ◄───┘
  trim3..0 ──────────► [div] rppd string, 16 taps ─► fb; 30 uA bleed leg on fen
@@ -38,8 +41,8 @@ out by a short script (ip/gen_div.tcl) beside it.
 |---|---|---|
 | boblet_ldo | ip/boblet_ldo.spice | top level: wires the six blocks, nothing else |
 | boblet_bias | ip/boblet_bias.spice | cascoded NMOS tree from the 1 uA reference: vbp for the OTA tail, ibd for the differentiator; branches scaled by the range |
-| boblet_ota | ip/boblet_ota.spice | PMOS-input symmetric OTA, B = 1, fixed 4 / 1 uA tail; a boost pair on the same tail drives dead-zone current comparators and mirrors that sink or source about 20 uA (low range) into pg on an input error above about 60 mV |
-| boblet_diff | ip/boblet_diff.spice | Cf (2.28 pF full, 1.50 pF low) into a regulated class-AB common gate; sink through 1:1 PMOS and 1:6 NMOS mirrors, push through NMOS and 1:6 PMOS mirrors, 1.3 uA input quiescent; servo on the push quiescent from the OTA's replicas (srv), held in reset about 10 us after pu; sink-only boost, held off until the servo is released; edge detector and full-range rise boost |
+| boblet_ota | ip/boblet_ota.spice | PMOS-input symmetric OTA, B = 1, fixed 4 / 1 uA tail; a boost pair on the same tail drives dead-zone current comparators and mirrors that sink or source about 20 uA (low range) into pg on an input error above about 60 mV; a level flag (high) to boblet_diff while it sources 1.375x what it sinks |
+| boblet_diff | ip/boblet_diff.spice | Cf (2.28 pF full, 1.50 pF low) into a regulated class-AB common gate; sink through 1:1 PMOS and 1:6 NMOS mirrors, push through NMOS and 1:6 PMOS mirrors, 1.3 uA input quiescent; servo on the push quiescent from the OTA's replicas (srv), held in reset about 10 us after pu; sink-only boost, held off until the servo is released and while the OTA's level flag conducts; edge detector and full-range rise boost |
 | boblet_pass | ip/boblet_pass.spice | ten 300 um x 0.5 um PMOS segments, nine behind PMOS source switches; 7 pF Miller cmim from pg to the drains; pg pull-up |
 | boblet_div | ip/boblet_div.spice | 2046-unit rppd string, 16 taps, NMOS mux tree (offset binary), compensating capacitors at fb, 30 uA bleed leg |
 | boblet_ctrl | ip/boblet_ctrl.spice | Schmitt inputs, soft start of the reference (tau 1.85 us), pull-up release timer, range sequence with 2 us ramps of the source switches |

@@ -311,7 +311,7 @@ overshoot to 131.3 mV. With those devices placed together and nr and y anchored,
 reads 157.0 mV against 144.8 mV before and 134.6 mV on the new schematic. That row and
 step_settled_low at fast_hot stay open on the extracted block.
 
-**Release at 10 pF (open).** The hold covers start-up only. A 20 mA load released with a 1 us edge
+**Release at 10 pF (closed by the level flag below).** The hold covers start-up only. A 20 mA load released with a 1 us edge
 to no load at 10 pF starts the same cycle, and it lasts: Vout peaks at 1.606 V and is still 20.6 %
 off 1.200 V 9 to 14 us after the release in the full range, and in the low range, after 2 mA,
 it peaks at 1.635 V and is 25.1 % off in the same window (`signoff sim step`, tt, schematic diff,
@@ -330,6 +330,50 @@ drawn block, a cycle of the same kind also shows where no load is released: the 
 settling transient at fast_hot, 10 pF, 200 uA, low range ends at 1.418 V, so that pm_low point
 gives no value (80.5 degrees on the earlier circuit), and trim's fast_hot seed 5 has not settled
 120 us after the switch to the low range at 27 C (1.138 V, clean-clone CI run, schematic diff).
+
+**Level flag, attempt 1: threshold against a copy of ibd (not kept).** The boost was given a level
+condition from the OTA, the one inter-block port that Revision 2 does not have. A copy of the OTA's
+output source (XMh3, 0.4x) met a third of ibd in boblet_diff (XMhq), and the excess, which flows
+while the OTA sources 1.25x its balanced current, entered a diode that holds nb down (13x), pushes
+16x into pg and takes 2.5x from the servo node so the servo does not wind up. On the schematic
+release_settled_full read 0.22 / 0.52 / 1.10 % and release_settled_low 1.43 / 1.22 / 2.09 % at tt,
+fast_hot and slow_cold (`signoff sim step`), against 20.8 and 24.1 % at tt before; range_switch fell
+from 425-499 to 110-214 mV. With the core extracted release_settled_low read 22.7 % at tt: the
+cycle was slower (about 3 us), with the flag releasing about 1 us after Vout crossed its target
+while pg still sat at vin, so Vout fell to 0.97 V before the boost fired. Removing the 16x push or
+cutting it to 4x left 23.5 and 23.3 % (same deck, edited extracted netlist), and taking the flag
+from the OTA's rise-boost gate instead left 31 %. The review of the change found the fault that
+decided it: the threshold compared devices in two blocks, about 2 sigma from the balance in the
+low range, and once an offset let the flag conduct at rest the 2.5x servo sink had no balance
+left. An 11 mV offset on XMhq held sv at its rail and Vout 22 to 33 mV high (by-hand deck, tt,
+low range, no load, 200 us).
+
+**Level flag, attempt 2: threshold inside the OTA (kept).** The flag is now a copy of the OTA's
+source (XMh3, 0.4x) against a copy of its sink (XMh1), both in one block, where the servo holds
+their ratio at 1 at rest. The servo sink XMkc was cut from 2.5x to 0.6x of the flag. At the gain
+where it cancels the replicas' slope (the sink copy's ratio over 0.4) a flag that conducts at
+rest leaves the servo no balance; below it an offset only moves the balance. The sizes were set
+by these runs (`signoff sim`, schematic unless marked extracted):
+
+| threshold, hold, push, servo sink | figures |
+|---|---|
+| 1.5x, 13x, 16x, 1.25x | release_settled_low 1.85 / 1.85 / 2.66 % (tt, fast_hot, slow_cold): Vout hung 23 to 32 mV high in the wider dead zone |
+| 1.25x, 13x, 16x, 1.25x | release_settled_low 1.14 / 1.24 / 1.56 %; with -16 mV on XMh1 sv drifted to 0.38 V and Vout to 1.210 V at 250 us, still moving |
+| 1.25x, 13x, 16x, 0.6x | extracted: release rows met at every corner; range_ready 151.8 mV at slow_cold; startup_low 32.4 us at fast_hot, a slow cycle through the flag at zero load in the low range (period about 8 us) |
+| 1.25x, 13x, 4x, 0.6x | extracted: startup_low 25.6 us at fast_hot; range_ready 153.7 mV at slow_cold, where the 20 mA edge 3 us after the switch met Vout 27 mV high and nb held at 18 mV, so the boost fired 0.5 us late |
+| 1.5x, 13x, 4x, 0.6x | extracted: range_ready 146.6 mV; startup_overshoot 60.04 mV at fast_hot (limit 60) |
+| 1.25x, 2x, 4x, 0.6x | extracted: range_ready 149.8 mV; startup_overshoot 57.3 mV |
+| 1.375x, 4x, 4x, 0.6x (kept) | extracted: range_ready 147.0 mV at slow_cold; startup_overshoot 59.0 mV at fast_hot; release_settled_full 0.26 / 0.84 / 0.85 %, release_settled_low 1.19 / 1.34 / 1.60 % |
+
+The kept threshold sits ln 1.375 / (gm/I) = 11.4 mV from the balance on XMh1's gate, about 5.5
+sigma of XMh1 against its diode (2.1 mV for 17.6 against 32 um2, with the matching constant of the
+fourth design review). range_ready and startup_overshoot pull the threshold opposite ways, and both keep only a
+few millivolts of margin. With offsets forced on XMh1's gate (by-hand decks on the schematic,
+low range, no load, 100 pF, 250 us), -8 mV changes nothing. At -16 mV the flag conducts at rest
+and Vout reads 1.1952 V at tt against 1.1949 V without the offset, 1.1981 V at slow_cold,
+1.1973 V at fast_hot and 1.8 V, and 1.1952 V after a 2 mA release at 10 pF. At -24 mV it reads
+1.2044 V with sv at 0.70 V, away from its rail. range_switch reads 293 mV at fast_hot, extracted (498.6 mV before the
+flag); startup_low stays open.
 
 **Loop gain at zero load with the OTA extracted.** With the extracted OTA the stab bench reads a
 loop gain that is not minimum-phase at zero load (phase +43 degrees at 100 Hz and +246 degrees at
