@@ -13,12 +13,13 @@ set iload [expr {[info exists env(SIGNOFF_ILOAD)] ? $env(SIGNOFF_ILOAD) : "20m"}
 set handle [open $env(SIGNOFF_NETLIST)]
 set netlist [read $handle]
 close $handle
-# Leave out the output boost, every device with its drain, source or gate on a
-# boost net, and the dummies.
-# The boost is idle at every DC point. Its threshold nodes sit at ground inside the
-# dead zone and its mirror diodes carry only leakage, so these devices are out of
-# saturation by design and carry no part of the DC gain, like the source switches.
-set boost {fall fallturn fallgate rise risegate}
+# Leave out the output boost and the level flag's copies, every device with its
+# drain, source or gate on one of their nets, and the dummies.
+# The boost and the flag are idle at every DC point. Their threshold nodes sit at
+# ground inside the dead zone and their mirror diodes carry only leakage, so these
+# devices are out of saturation by design and carry no part of the DC gain, like
+# the source switches.
+set boost {fall fallturn fallgate rise risegate high}
 set probes {}
 set idle 0
 foreach device [measure::subckt_devices $netlist boblet_ota] {

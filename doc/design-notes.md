@@ -877,6 +877,13 @@ the two shunts) and three at 20 mA without a value, which diff_balance_1ma and d
 then report as not measured, and 0.047 uA sigma at no load. A run takes about 15 s against 5 s on
 the schematic block.
 
+**The level flag in the headroom bench.** With the flag in place loopgain read ota_saturation
+-71.6 mV and ota_saturation_noload -70.6 mV at slow_cold (`signoff sim loopgain`, extracted),
+from XMh1, whose drain sits near ground at rest by design. The flag's copies carry no part of the
+DC gain, like the boost devices, so the bench leaves out every OTA device on the net high as it
+does those on the boost nets; the rows then read 131.3 and 131.2 mV at slow_cold and 408.3 and
+220.5 mV at fast_hot.
+
 **ibd below ground after disable (open).** doc/soa.md lists 4.15 V across the bias block's ibd
 source XMd at vin 3.6 V, more than the supply. Probes of the SOA deck (fast_hot, schematic) show
 ibd falling from 0.48 V to -0.55 V between 86 and 89 us, after the disable at 85 us, and staying
