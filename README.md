@@ -65,80 +65,80 @@ range falls.
 
 ## Results
 
-The figures below come from the last CI run, `make test` on a clean clone of commit c52b5bc (later commits change only documents and the wording of one pending row)
-(2026-12-25, SIGNOFF OPEN), with boblet_diff, boblet_pass, boblet_div and boblet_ctrl simulated
-from their schematics and boblet_bias and boblet_ota from their extracted layouts. Every missed
-row is in signoff/pending with its figure.
+The figures below come from the last CI run, `make test` on a clean clone of commit 6a6a773
+(2026-12-25, SIGNOFF OPEN), with boblet_bias, boblet_ota and boblet_diff simulated from their
+extracted layouts (fingers joined) and boblet_pass, boblet_div and boblet_ctrl from their
+schematics. Every missed row is in signoff/pending with its figure.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| function_tt, function | at most 2.0 % | 0.93 % | slow_cold | met |
+| function_tt, function | at most 2.0 % | 0.27 / 1.30 % | tt / slow_cold | met |
 | vout_trim | at most 2.0 % | 0.62 % | fast_hot | met |
-| vout_trim_mc | at most 2.0 % | 5.64 %; 4 of 60 runs no value | fast_hot seed 3, -40 C, low range, 2 mA, 3.6 V | missed |
-| vout_untrimmed (stretch) | reported | -0.84 to +0.60 % over the runs that gave a value; 4 of 60 no value | | printed |
-| pm_full | at least 45 deg | 82.8 deg | fast_hot, 10 pF, 200 uA | met |
-| pm_low | at least 45 deg | 73.8 deg; 1 of 18 runs no value | fast_hot, 100 pF, no load; no value at fast_hot, 10 pF, 200 uA | missed (no value) |
-| loop_minimum_phase_full / _low (own) | within 10 deg of 0 at 1 Hz | -0.93 / -2.43 deg; 1 low-range run no value | | met / missed (no value) |
-| undershoot_full / overshoot_full | at most 150 mV | 177.3 / 137.1 mV | slow_cold / fast_hot | missed / met |
-| undershoot_low / overshoot_low | at most 150 mV | 193.6 / 346.2 mV | slow_cold / fast_hot | missed |
-| release_settled_full / _low (own) | at most 2 % | 22.5 / 25.6 % | fast_hot / tt, 10 pF | missed |
-| iq_full / iq_low | at most 120 / 20 uA | 68.5 / 14.8 uA | tt | met |
+| vout_trim_mc | at most 2.0 % | 2.42 %; 7 of 60 runs no value | slow_cold seed 20, -40 C, low range, 2 mA, 1.8 V | missed |
+| vout_untrimmed (stretch) | reported | -0.80 to +0.16 % over the 53 runs that gave a value | | printed |
+| pm_full | at least 45 deg | 64.0 deg | fast_hot, 10 pF, 200 uA | met |
+| pm_low | at least 45 deg | 68.7 deg | fast_hot, 10 pF, 200 uA | met |
+| loop_minimum_phase_full / _low (own) | within 10 deg of 0 at 1 Hz | -0.94 / -2.44 deg | tt, 100 pF | met |
+| undershoot_full / overshoot_full | at most 150 mV | 178.1 / 141.6 mV | slow_cold / fast_hot | missed / met |
+| undershoot_low / overshoot_low | at most 150 mV | 213.3 / 350.5 mV | slow_cold / fast_hot | missed |
+| release_settled_full / _low (own) | at most 2 % | 0.85 / 1.60 % | slow_cold, 10 pF | met |
+| iq_full / iq_low | at most 120 / 20 uA | 69.0 / 14.9 uA | tt | met |
 | loop_gain_dc | at least 40 dB | 88.3 dB | slow_cold, 1.8 V, 20 mA | met |
 | ota_saturation / pass_saturation | at least 0 mV | 131 / 262 mV | slow_cold, 1.8 V, 20 mA | met |
 | ota_saturation_noload (own) | at least 0 mV | 220 mV | fast_hot, no load | met |
-| startup_full / startup_low | at most 20 us | 30.7 / 31.1 us | slow_cold | missed |
-| startup_overshoot (own) | at most 60 mV | 52.0 mV | fast_hot, 10 pF, low range | met |
-| range_switch | at most 40 mV | 389 mV | fast_hot, 100 pF | missed |
-| range_ready (own) | at most 150 mV | 133.2 mV | slow_cold | met |
-| fast_path_sign / fast_path_sink (own) | at most -10 mV / at least 50 uA | -244 mV / 68.3 uA | slow_cold | met |
-| fast_path_sink, boblet_diff extracted | at least 50 uA | 64.0 uA | slow_cold | met |
-| ota_slew_fall / ota_slew_rise (own) | at least 1 V/us | 1.42 / 1.49 V/us | slow_cold | met |
-| diff_balance_0ma / 1ma / 20ma (own) | sigma at most 0.12 / 0.19 / 0.68 uA | 0.042 / 0.042 / 0.042 uA | tt | met |
-| diff_saturation_noload (own) | at least 0 mV | 134 mV | fast_hot | met |
-| settled-Vout rows (own) | at most 2 % | 1.78 % | step, low range, fast_hot | met |
+| startup_full / startup_low | at most 20 us | 32.9 / 33.1 us | slow_cold | missed |
+| startup_overshoot (own) | at most 60 mV | 59.0 mV | fast_hot, 100 pF, low range | met |
+| range_switch | at most 40 mV | 285 mV | fast_hot, 100 pF | missed |
+| range_ready (own) | at most 150 mV | 147.0 mV | slow_cold | met |
+| fast_path_sign / fast_path_sink (own) | at most -10 mV / at least 50 uA | -226 mV / 63.6 uA | slow_cold | met |
+| ota_slew_fall / ota_slew_rise (own) | at least 1 V/us | 1.41 / 1.48 V/us | slow_cold | met |
+| diff_balance_0ma / 1ma / 20ma (own) | sigma at most 0.12 / 0.19 / 0.68 uA | 0.039 / 0.039 / 0.039 uA | tt | met |
+| diff_saturation_noload (own) | at least 0 mV | 133 mV | fast_hot | met |
+| settled-Vout rows (own) | at most 2 % | 1.99 % | step, low range, fast_hot | met |
 | trim_step_min / trim_step_max (own) | 0.9 to 1.1 % a code | 0.94 / 1.07 % | div_blk | met |
-| psrr_1k (stretch) | at least 40 dB | 44.9 dB | slow_cold | met, printed |
-| noise (stretch) | at most 80 uVrms | 286 uVrms | fast_hot | missed, printed |
-| bias_mirror_error (boblet_bias) | at most 5 % | 4.07 % | fast_hot, extracted | met |
+| psrr_1k (stretch) | at least 40 dB | 44.8 dB | slow_cold | met, printed |
+| noise (stretch) | at most 80 uVrms | 287 uVrms | fast_hot | missed, printed |
+| bias_mirror_error (boblet_bias) | at most 5 % | 4.07 % | fast_hot | met |
+
+Some met rows keep little margin on the extracted core, each at one corner: startup_overshoot
+(1.0 mV), range_ready (3.0 mV) and step_settled_low (0.008 %). The design notes show how the level
+flag's threshold trades the first two.
 
 The three drawn blocks pass DRC, LVS and their own rows in their kind-analog configurations
 (signoff/boblet_bias.toml, boblet_ota.toml and boblet_diff.toml, each SIGNOFF PASS in the last
-CI run; fast_path_sink reads 64.0 uA worst on the extracted boblet_diff), and layout/rules.py
-finds no LU.b or wide-metal spacing fault in any of them. The whole circuit simulates boblet_diff
-from its schematic: with it extracted, the sign-off took 337 CPU-minutes and lost three rows
-that the schematic meets (design notes, signoff/pending). doc/soa.md is the recorded SOA run at
-vin 3.6 V, fast_hot, and doc/crossings.md the crossing runs, both made with `make soa` and
-`make crossings` on this circuit (the SOA run on the schematic, the crossings with bias, OTA and
-boblet_diff extracted).
+CI run), and layout/rules.py finds no LU.b or wide-metal spacing fault in any of them. The whole
+circuit simulates the three drawn blocks from Magic's extraction with each device's fingers joined
+into one instance (layout/fingers.py), which keeps their wiring capacitance. With a device for
+each finger the sign-off took 337 CPU-minutes (trim 191 s a run against 63 s here).
+
+doc/soa.md is the recorded SOA run at vin 3.6 V, fast_hot, and doc/crossings.md the crossing
+runs, both made with `make soa` and `make crossings` on this circuit (the SOA run on the
+schematic, the crossings with bias, OTA and boblet_diff extracted).
 
 ## Sign-off time
 
-The last CI run took 988 s wall on 8 cores and 6947 CPU-seconds (6887 s user, 60 s system), or
-116 CPU-minutes against the 150 that a 2-core CI machine allows. Each bench's share of the models
+The last CI run took 910 s wall on 8 cores and 6392 CPU-seconds (6327 s user, 65 s system), or
+107 CPU-minutes against the 150 that a 2-core CI machine allows. Each bench's share of the models
 configuration, from `make times` in that run:
 
 | bench | runs | seconds | mean a run | longest run | share |
 |---|---|---|---|---|---|
-| trim | 63 | 3547 | 56 | 437 | 53.1 % |
-| stab | 42 | 1418 | 34 | 338 | 21.2 % |
-| step | 12 | 402 | 34 | 92 | 6.0 % |
-| rangesw | 6 | 359 | 60 | 162 | 5.4 % |
-| servo_blk | 61 | 284 | 5 | 14 | 4.3 % |
-| startup | 24 | 270 | 11 | 15 | 4.0 % |
-| rangeload | 3 | 113 | 38 | 48 | 1.7 % |
-| whole | 3 | 52 | 17 | 19 | 0.8 % |
-| noise | 3 | 49 | 16 | 17 | 0.7 % |
-| psrr | 3 | 49 | 16 | 17 | 0.7 % |
-| ota_blk | 3 | 40 | 13 | 14 | 0.6 % |
-| diff_blk | 3 | 37 | 12 | 13 | 0.6 % |
-| loopgain | 2 | 32 | 16 | 17 | 0.5 % |
-| iq | 2 | 21 | 10 | 13 | 0.3 % |
-| div_blk | 3 | 7 | 2 | 3 | 0.1 % |
-| all | 233 | 6680 | | | 100 % |
-
-With boblet_diff simulated from its layout in the whole circuit, the same sign-off took 337
-CPU-minutes (trim 191 s a run, stab 88 s), which is why the whole circuit simulates it from its
-schematic (design notes).
+| trim | 63 | 3976 | 63 | 322 | 65.9 % |
+| stab | 42 | 783 | 19 | 33 | 13.0 % |
+| step | 12 | 286 | 24 | 30 | 4.7 % |
+| startup | 24 | 253 | 11 | 16 | 4.2 % |
+| servo_blk | 61 | 219 | 4 | 6 | 3.6 % |
+| rangesw | 6 | 182 | 30 | 42 | 3.0 % |
+| rangeload | 3 | 77 | 26 | 29 | 1.3 % |
+| whole | 3 | 49 | 16 | 18 | 0.8 % |
+| diff_blk | 3 | 48 | 16 | 16 | 0.8 % |
+| noise | 3 | 44 | 15 | 17 | 0.7 % |
+| psrr | 3 | 40 | 13 | 14 | 0.7 % |
+| loopgain | 2 | 29 | 14 | 15 | 0.5 % |
+| iq | 2 | 22 | 11 | 12 | 0.4 % |
+| ota_blk | 3 | 19 | 6 | 7 | 0.3 % |
+| div_blk | 3 | 9 | 3 | 4 | 0.1 % |
+| all | 233 | 6036 | | | 100 % |
 
 ## Running it
 

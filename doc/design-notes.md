@@ -375,6 +375,22 @@ and Vout reads 1.1952 V at tt against 1.1949 V without the offset, 1.1981 V at s
 1.2044 V with sv at 0.70 V, away from its rail. range_switch reads 293 mV at fast_hot, extracted (498.6 mV before the
 flag); startup_low stays open.
 
+**Mismatch on the extracted core (open).** The sign-off renumbers the devices of an extracted
+netlist, so a seed draws a different mismatch on the drawn blocks than on their schematics. In the
+clean-clone CI run with the level flag and the core extracted, seeds 3 and 7 (up to 5.64 % on the
+schematic diff) read 0.51 to 0.66 %, while seeds 5 and 20 read 2.09 to 2.42 % at tt and slow_cold,
+each at -40 C in the low range at 2 mA, 1.8 V, with Vout 25 to 29 mV low, and 7 of 60 runs give no
+value. Seed 18 fails at every corner. A by-hand run of its low-range deck at tt (the trim bench's,
+with current probes at the OTA's and boblet_diff's pg pins) shows why. After the switch from the
+full range sv starts at 1.52 V and climbs to 2.02 V. Between boosts boblet_diff pushes 5 to 9 uA
+net into pg, the OTA's output stays within 0.3 uA of zero, and Vout falls about 22 mV/us until the
+sink boost fires at 1.09 to 1.14 V, sinking 50 to 63 uA for about a fifth of each 10 us period.
+Averaged over 100 to 120 us the two pins carry 0.07 uA. The boost pulses make the DC sink that the
+servo should have made, so the servo, which nulls only the OTA's output current, is satisfied by
+the cycle. Vout swings 1.09 to 1.27 V. A servo that sees boblet_diff's own net current, or a
+boost that cannot repeat within the servo's time constant, would break this; neither is tried
+yet.
+
 **Loop gain at zero load with the OTA extracted.** With the extracted OTA the stab bench reads a
 loop gain that is not minimum-phase at zero load (phase +43 degrees at 100 Hz and +246 degrees at
 100 kHz, pm_deg -60.9 at tt, low range, 100 pF), while the schematic OTA reads a minimum-phase loop
