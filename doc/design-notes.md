@@ -388,8 +388,26 @@ sink boost fires at 1.09 to 1.14 V, sinking 50 to 63 uA for about a fifth of eac
 Averaged over 100 to 120 us the two pins carry 0.07 uA. The boost pulses make the DC sink that the
 servo should have made, so the servo, which nulls only the OTA's output current, is satisfied by
 the cycle. Vout swings 1.09 to 1.27 V. A servo that sees boblet_diff's own net current, or a
-boost that cannot repeat within the servo's time constant, would break this; neither is tried
-yet.
+boost that cannot repeat within the servo's time constant, would break this.
+
+**Boost seen by the servo, attempt 1 (kept).** A small copy of the boost (XMbs, gate on nb, about
+1/400 of the boost current) takes its share from sv, as the OTA's sink replica does for the OTA,
+so that boosts which repeat pull the servo's push down. Since a new device renumbers the
+extracted netlist, each seed draws a new mismatch, so only the counts compare. Over the 60 trim
+runs (`signoff sim trim`, three corners, extracted core) 56 give a value, against 53 without
+XMbs, and the worst is 2.03 % (slow_cold seed 15, -40 C, low range, 2 mA, 1.8 V) against 2.42 %;
+5 runs are bad against 11. Seed 14 still cycles in the low range at 27 C at every corner. Its
+probe (tt) shows the same cycle as seed 18 above, with the level flag conducting throughout
+(high 0.58 to 0.67 V), the OTA sourcing 0.1 to 0.7 uA and sv climbing from 1.67 to 2.37 V over
+120 us: the OTA's response to a Vout that the boosts lift on average still winds the servo up,
+and 1/400 of the boost is a few times too weak to turn it. The step rows do not move (slow_cold:
+undershoot_full 178.3 mV, release_settled_low 1.59 %), and fast_path_sink reads 62.0 uA at
+slow_cold.
+
+**Boost seen by the servo, attempt 2: 1/100 (not kept).** Four times the copy left the step rows
+in place (step_settled_low 1.62 % at fast_hot, release_settled_low 1.66 % at slow_cold) but gave
+17 of 20 trim values at tt, against 19 of 20 at 1/400: seed 14 sat at 1.109 V at -40 C in the low
+range at 2 mA, 3.6 V, still moving, seed 18 cycled at 27 C, and seed 2 was still drifting.
 
 **Loop gain at zero load with the OTA extracted.** With the extracted OTA the stab bench reads a
 loop gain that is not minimum-phase at zero load (phase +43 degrees at 100 Hz and +246 degrees at
