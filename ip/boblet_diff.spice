@@ -145,13 +145,6 @@ XMbt nb dp vss vss sg13_hv_nmos w=36u l=1u ng=6
 XMbd nb nb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMbo pg nb vss vss sg13_hv_nmos w=12u l=0.5u ng=6
 
-* boost seen by the servo
-* A boost that fires again and again can carry the DC sink that the push
-* left, and the servo, which sees only the OTA's output, then holds that
-* push. XMbs takes about 1/400 of the boost current from sv, as the OTA's
-* sink replica would take its own share.
-XMbs sv nb vss vss sg13_hv_nmos w=0.3u l=5u ng=1
-
 * edge detector
 * Ce couples vout onto y, an NMOS diode fed 2 Iq, Iq being a quarter of the
 * pb diode current. The diode current follows 2 Iq + Ce dVout/dt with a time

@@ -377,7 +377,7 @@ flag); startup_low stays open.
 
 **Mismatch on the extracted core (open).** The sign-off renumbers the devices of an extracted
 netlist, so a seed draws a different mismatch on the drawn blocks than on their schematics. In the
-clean-clone CI run with the level flag and the core extracted, seeds 3 and 7 (up to 5.64 % on the
+clean-clone CI run of 6a6a773 (level flag, core extracted), seeds 3 and 7 (up to 5.64 % on the
 schematic diff) read 0.51 to 0.66 %, while seeds 5 and 20 read 2.09 to 2.42 % at tt and slow_cold,
 each at -40 C in the low range at 2 mA, 1.8 V, with Vout 25 to 29 mV low, and 7 of 60 runs give no
 value. Seed 18 fails at every corner. A by-hand run of its low-range deck at tt (the trim bench's,
@@ -390,24 +390,26 @@ servo should have made, so the servo, which nulls only the OTA's output current,
 the cycle. Vout swings 1.09 to 1.27 V. A servo that sees boblet_diff's own net current, or a
 boost that cannot repeat within the servo's time constant, would break this.
 
-**Boost seen by the servo, attempt 1 (kept).** A small copy of the boost (XMbs, gate on nb, about
-1/400 of the boost current) takes its share from sv, as the OTA's sink replica does for the OTA,
-so that boosts which repeat pull the servo's push down. Since a new device renumbers the
-extracted netlist, each seed draws a new mismatch, so only the counts compare. Over the 60 trim
-runs (`signoff sim trim`, three corners, extracted core) 56 give a value, against 53 without
-XMbs, and the worst is 2.03 % (slow_cold seed 15, -40 C, low range, 2 mA, 1.8 V) against 2.42 %;
-5 runs are bad against 11. Seed 14 still cycles in the low range at 27 C at every corner. Its
-probe (tt) shows the same cycle as seed 18 above, with the level flag conducting throughout
-(high 0.58 to 0.67 V), the OTA sourcing 0.1 to 0.7 uA and sv climbing from 1.67 to 2.37 V over
-120 us: the OTA's response to a Vout that the boosts lift on average still winds the servo up,
-and 1/400 of the boost is a few times too weak to turn it. The step rows do not move (slow_cold:
-undershoot_full 178.3 mV, release_settled_low 1.59 %), and fast_path_sink reads 62.0 uA at
-slow_cold.
+**Boost seen by the servo, three attempts (not kept).** A small copy of the boost (XMbs, gate on
+nb) took its share from sv, as the OTA's sink replica does for the OTA, so that boosts which
+repeat would pull the servo's push down. A new device renumbers the extracted netlist, so each
+seed then draws a new mismatch and only the counts compare. Without XMbs the CI run above had 11
+bad trim runs of 60 (7 without a value, 4 over 2 %). Each attempt below is `signoff sim trim` at
+the three corners on the extracted core, with the step rows checked at slow_cold.
 
-**Boost seen by the servo, attempt 2: 1/100 (not kept).** Four times the copy left the step rows
-in place (step_settled_low 1.62 % at fast_hot, release_settled_low 1.66 % at slow_cold) but gave
-17 of 20 trim values at tt, against 19 of 20 at 1/400: seed 14 sat at 1.109 V at -40 C in the low
-range at 2 mA, 3.6 V, still moving, seed 18 cycled at 27 C, and seed 2 was still drifting.
+| XMbs | trim runs | other figures |
+|---|---|---|
+| 0.3 um by 5 um, about 1/400 of the boost | 5 bad of 60: seed 14 cycles in the low range at 27 C at every corner, worst value 2.03 % (slow_cold seed 15) | step rows unchanged; fast_path_sink 62.0 uA at slow_cold; two Metal1 islands under the kit's 0.09 um2 minimum area, so boblet_diff failed DRC in a clean-clone CI run (276059f) |
+| 0.3 um by 1.25 um, about 1/100 | 3 bad of 20 at tt (seed 14 at 1.109 V and still moving at -40 C, low range, 2 mA, 3.6 V; seed 18 cycling at 27 C; seed 2 drifting) | step_settled_low 1.62 % at fast_hot, release_settled_low 1.66 % at slow_cold |
+| 0.6 um by 10 um, about 1/400, drawable | 10 bad of 60: no cycle, 7 runs still drifting 0.06 to 0.11 % in 5 us or stopped, 3 over 2 % (up to 3.03 %, seed 1, -40 C, low range, 2 mA) | fast_path_sink 56.8 uA at slow_cold, against 63.6 uA without XMbs, from 6 um2 more gate on nb |
+
+The probe of seed 14 with the first size (tt) shows the cycle of seed 18 with the level flag
+conducting throughout (high 0.58 to 0.67 V), the OTA sourcing 0.1 to 0.7 uA and sv climbing from
+1.67 to 2.37 V over 120 us: the OTA's answer to a Vout that the boosts lift on average still winds
+the servo up, and 1/400 of the boost is a few times too weak to turn it. The counts move within
+what 20 seeds can tell apart, and the drawable size costs a tenth of the boost, so boblet_diff
+stays without XMbs. The cycle needs a servo that sees boblet_diff's own net current rather than
+a copy of its boost.
 
 **Loop gain at zero load with the OTA extracted.** With the extracted OTA the stab bench reads a
 loop gain that is not minimum-phase at zero load (phase +43 degrees at 100 Hz and +246 degrees at
