@@ -65,7 +65,7 @@ range falls.
 
 ## Results
 
-The figures below come from the last CI run, `make test` on a clean clone of commit 6a6a773
+The figures below come from the last CI run, `make test` on a clean clone of commit 56e1afa
 (2026-12-25, SIGNOFF OPEN), with boblet_bias, boblet_ota and boblet_diff simulated from their
 extracted layouts (fingers joined) and boblet_pass, boblet_div and boblet_ctrl from their
 schematics. Every missed row is in signoff/pending with its figure.
@@ -109,7 +109,7 @@ The three drawn blocks pass DRC, LVS and their own rows in their kind-analog con
 CI run), and layout/rules.py finds no LU.b or wide-metal spacing fault in any of them. The whole
 circuit simulates the three drawn blocks from Magic's extraction with each device's fingers joined
 into one instance (layout/fingers.py), which keeps their wiring capacitance. With a device for
-each finger the sign-off took 337 CPU-minutes (trim 191 s a run against 63 s here).
+each finger the sign-off took 337 CPU-minutes (trim 191 s a run against 68 s here).
 
 doc/soa.md is the recorded SOA run at vin 3.6 V, fast_hot, and doc/crossings.md the crossing
 runs, both made with `make soa` and `make crossings` on this circuit (the SOA run on the
@@ -117,28 +117,28 @@ schematic, the crossings with bias, OTA and boblet_diff extracted).
 
 ## Sign-off time
 
-The last CI run took 910 s wall on 8 cores and 6392 CPU-seconds (6327 s user, 65 s system), or
-107 CPU-minutes against the 150 that a 2-core CI machine allows. Each bench's share of the models
+The last CI run took 957 s wall on 8 cores and 6791 CPU-seconds (6724 s user, 68 s system), or
+113 CPU-minutes against the 150 that a 2-core CI machine allows. Each bench's share of the models
 configuration, from `make times` in that run:
 
 | bench | runs | seconds | mean a run | longest run | share |
 |---|---|---|---|---|---|
-| trim | 63 | 3976 | 63 | 322 | 65.9 % |
-| stab | 42 | 783 | 19 | 33 | 13.0 % |
-| step | 12 | 286 | 24 | 30 | 4.7 % |
-| startup | 24 | 253 | 11 | 16 | 4.2 % |
-| servo_blk | 61 | 219 | 4 | 6 | 3.6 % |
-| rangesw | 6 | 182 | 30 | 42 | 3.0 % |
-| rangeload | 3 | 77 | 26 | 29 | 1.3 % |
-| whole | 3 | 49 | 16 | 18 | 0.8 % |
-| diff_blk | 3 | 48 | 16 | 16 | 0.8 % |
-| noise | 3 | 44 | 15 | 17 | 0.7 % |
-| psrr | 3 | 40 | 13 | 14 | 0.7 % |
-| loopgain | 2 | 29 | 14 | 15 | 0.5 % |
-| iq | 2 | 22 | 11 | 12 | 0.4 % |
-| ota_blk | 3 | 19 | 6 | 7 | 0.3 % |
-| div_blk | 3 | 9 | 3 | 4 | 0.1 % |
-| all | 233 | 6036 | | | 100 % |
+| trim | 63 | 4301 | 68 | 301 | 66.8 % |
+| stab | 42 | 661 | 16 | 25 | 10.3 % |
+| startup | 24 | 293 | 12 | 17 | 4.6 % |
+| step | 12 | 272 | 23 | 26 | 4.2 % |
+| servo_blk | 61 | 256 | 4 | 7 | 4.0 % |
+| rangesw | 6 | 228 | 38 | 55 | 3.5 % |
+| rangeload | 3 | 98 | 33 | 38 | 1.5 % |
+| diff_blk | 3 | 60 | 20 | 22 | 0.9 % |
+| whole | 3 | 60 | 20 | 24 | 0.9 % |
+| noise | 3 | 51 | 17 | 18 | 0.8 % |
+| psrr | 3 | 48 | 16 | 17 | 0.7 % |
+| loopgain | 2 | 42 | 21 | 24 | 0.7 % |
+| ota_blk | 3 | 28 | 9 | 10 | 0.4 % |
+| iq | 2 | 27 | 14 | 17 | 0.4 % |
+| div_blk | 3 | 10 | 3 | 4 | 0.2 % |
+| all | 233 | 6435 | | | 100 % |
 
 ## Running it
 

@@ -144,12 +144,13 @@ tt, 1.46 and 1.42 at slow_cold and 2.43 and 2.10 at fast_hot.
 Vdsat = -1.7 mV at vin - 0.15 V on the full-range current at fast_hot. The source and its diode are
 32u/2u, +12 mV at that point.
 
-**Start-up overshoot at 10 pF in the low range (open).** startup_overshoot reads 224.8 mV at tt, 10
+**Start-up overshoot at 10 pF in the low range (closed).** startup_overshoot reads 224.8 mV at tt, 10
 pF, range 0 (5.9 mV at 100 pF). About 0.8 us after en rises, the current amplifier's sink mirror
 wakes with a pulse of about 120 uA x 12 for some 10 ns. With the 1 uA OTA, pg was still near vin
 then; the pulse took it to the pass threshold and Vout rose to 0.6 V, under its final value. With
 the boost, pg is already near the threshold, the pulse takes it well past it, and Vout rises to
 1.43 V. The fix belongs to the current amplifier's start-up.
+In the clean-clone CI run of 56e1afa (core extracted) startup_overshoot reads 59.0 mV at worst, at fast_hot, 100 pF, low range.
 
 **Range switch not limited by the OTA (open).** range_switch reads 277 mV (100 pF) and 295 mV (10
 pF) at tt with the boost, against 217 mV (100 pF) with the previous OTA in a by-hand rerun of the
@@ -512,7 +513,7 @@ signoff/boblet_diff.toml` passed DRC and LVS and layout/rules.py found no violat
 extracted layout fast_path_sink reads 50.5, 23.6 and 68.8 uA (tt, slow_cold, fast_hot) against
 62.5 uA at slow_cold on the schematic, and fast_path_sign -274.3, -158.4 and -284.7 mV.
 
-**Zero-load cycle with 10 pF (open).** The stab bench's settling transient at 10 pF, no load, full
+**Zero-load cycle with 10 pF (closed by the level flag).** The stab bench's settling transient at 10 pF, no load, full
 range ends at 1.399 V on the circuit before the rise boost and at 1.452 V with it, so that point
 gives no margin (`signoff sim stab`, tt, schematic). A copy of the step deck run by hand with
 10 pF shows a relaxation cycle between about 1.18 and 1.50 V with a period of 2 to 4 us. The OTA's
@@ -520,6 +521,7 @@ source boost drives pg towards vin, Vout then falls on the bleed until the sink-
 and the servo winds up to vin meanwhile. The low range at 2 mA (10 and 100 pF) fails the same check
 on both circuits (Vout 1.220 to 1.221 V at the end of the transient against 1.195 V at the
 operating point). Neither comes from the boost, and neither is mended here.
+With the level flag every stab point gives a value, 94.6 degrees or more at zero load in the full range (clean-clone CI run of 56e1afa, core extracted).
 
 **Servo cut off at -40 C, 3.6 V in the low range (open).** vout_trim_mc reads 4.4 to 5.6 % for
 mismatch seeds 3 and 7 at tt, slow_cold and fast_hot, each time at -40 C, low range, 2 mA and
@@ -582,7 +584,7 @@ Figures in this section come from the schematic of every block. A "startup deck"
 figure is a by-hand ngspice run of that bench's circuit with more nodes saved, which reproduces the
 `signoff sim` figure of the unchanged circuit to the last digit.
 
-**Limit cycle at 10 pF, no load, full range (open).** At tt and fast_hot with 10 pF and no load in
+**Limit cycle at 10 pF, no load, full range (closed by the level flag).** At tt and fast_hot with 10 pF and no load in
 the full range, Vout never settles after enable. It cycles at about 5 MHz between 1.27 and 1.50 V
 (tt), and the startup bench averages 1.386 V (tt) and 1.447 V (fast_hot) over 45 to 50 us, so its
 startup_overshoot of 135.2 and 104.8 mV is measured against a level that is not regulated. The
@@ -594,6 +596,7 @@ cycle is a large-signal state, not a small-signal instability: the same point re
 - Once Vout is more than about 120 mV high, the OTA's rise boost (about 38 uA) and the push lift
   pg until the array turns off. The 35 uA of bleed then drops 10 pF at 2.2 V/us, which fires the
   sink boost (up to 160 uA), and the cycle repeats.
+With the level flag (Revision 2 section) the startup bench settles at this point at every corner, startup_settled 0.59 % at worst (clean-clone CI run of 56e1afa, core extracted).
 
 The stab bench gives no figure at tt and fast_hot, 10 pF, 0 mA, full range, because its settling
 transient ends in the cycle (1.399 V and 1.312 V against operating points of 1.196 and 1.194 V).
@@ -1038,7 +1041,7 @@ The new circuit from its schematic has such a seed at 0 mA as well (sigma 0.201 
 0.83 uA with 933 nA of drift; servo_blk at tt with the old deck), so the fault lies in a bench
 that starts from a plain operating point rather than in the layout.
 
-**Whole circuit on the extracted block, in CI (open).** The clean-clone CI run of the circuit
+**Whole circuit on the extracted block, in CI (closed).** The clean-clone CI run of the circuit
 with boblet_diff extracted took 337 CPU-minutes (20206 s user) against 150. The extracted block
 has 205 MOS instances against the schematic's 75, because every finger is its own device, and
 543 capacitors; diff_blk took 48 s a run against 13 s, trim 191 s against about 55 s and stab
@@ -1050,6 +1053,7 @@ had not settled 120 us after the switch at 27 C (Vout at 1.27 to 1.30 V, still m
 in 5 us). The whole circuit therefore simulates boblet_diff from its schematic again, and the
 drawn block is judged by its own configuration. The low range's settling on the drawn block is
 the next thing to probe, beside its run time.
+Since the fingers of each device are joined (next entry), the whole circuit runs on the extracted core in CI: 113 CPU-minutes in the clean-clone CI run of 56e1afa.
 
 **Fingers joined for the whole circuit.** Most of that run time was the fingers, not the
 wiring. The sign-off takes a project's own extracted netlist when it matches the schematic and
@@ -1065,7 +1069,7 @@ block, and the figures of the per-finger netlist come back: range_ready 389.1 mV
 step_settled_low 2.33 % at fast_hot, startup_overshoot 59.6 mV at fast_hot (100 pF, low range)
 and one of three trim runs at tt (seed 3) with its low range unsettled at 27 C.
 
-**The low-range cycle on the drawn block (open).** Probes of the rangeload deck at fast_hot
+**The low-range cycle on the drawn block (closed by the level flag).** Probes of the rangeload deck at fast_hot
 (100 pF, low range, 1 mA from 20 us) show that range_ready's 389 mV is no undershoot of the
 range switch. After the 1 mA edge the sink boost fires, as it should, and from then on Vout swings
 between 1.27 and 1.48 V every 0.25 us, the cycle of the release at 10 pF (above). Averaged over
