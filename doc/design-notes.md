@@ -373,8 +373,8 @@ few millivolts of margin. With offsets forced on XMh1's gate (by-hand decks on t
 low range, no load, 100 pF, 250 us), -8 mV changes nothing. At -16 mV the flag conducts at rest
 and Vout reads 1.1952 V at tt against 1.1949 V without the offset, 1.1981 V at slow_cold,
 1.1973 V at fast_hot and 1.8 V, and 1.1952 V after a 2 mA release at 10 pF. At -24 mV it reads
-1.2044 V with sv at 0.70 V, away from its rail. range_switch reads 293 mV at fast_hot, extracted (498.6 mV before the
-flag); startup_low stays open.
+1.2044 V with sv at 0.70 V, away from its rail. range_switch reads 285 mV at fast_hot in the
+clean-clone CI run of 56e1afa (498.6 mV before the flag, extracted); startup_low stays open.
 
 **Mismatch on the extracted core (open).** The sign-off renumbers the devices of an extracted
 netlist, so a seed draws a different mismatch on the drawn blocks than on their schematics. In the
@@ -596,6 +596,7 @@ cycle is a large-signal state, not a small-signal instability: the same point re
 - Once Vout is more than about 120 mV high, the OTA's rise boost (about 38 uA) and the push lift
   pg until the array turns off. The 35 uA of bleed then drops 10 pF at 2.2 V/us, which fires the
   sink boost (up to 160 uA), and the cycle repeats.
+
 With the level flag (Revision 2 section) the startup bench settles at this point at every corner, startup_settled 0.59 % at worst (clean-clone CI run of 56e1afa, core extracted).
 
 The stab bench gives no figure at tt and fast_hot, 10 pF, 0 mA, full range, because its settling
