@@ -65,8 +65,8 @@ range falls.
 
 ## Results
 
-The figures below come from the last CI run, `make test` on a clean clone of commit 56e1afa
-(2026-12-25, SIGNOFF OPEN), with boblet_bias, boblet_ota and boblet_diff simulated from their
+The figures below come from the last CI run, `make test` on a clean clone of commit 732ebee
+(2026-12-25, SIGNOFF OPEN; the run of 56e1afa, the same circuit, gave the same figures), with boblet_bias, boblet_ota and boblet_diff simulated from their
 extracted layouts (fingers joined) and boblet_pass, boblet_div and boblet_ctrl from their
 schematics. Every missed row is in signoff/pending with its figure.
 
@@ -109,7 +109,7 @@ The three drawn blocks pass DRC, LVS and their own rows in their kind-analog con
 CI run), and layout/rules.py finds no LU.b or wide-metal spacing fault in any of them. The whole
 circuit simulates the three drawn blocks from Magic's extraction with each device's fingers joined
 into one instance (layout/fingers.py), which keeps their wiring capacitance. With a device for
-each finger the sign-off took 337 CPU-minutes (trim 191 s a run against 68 s here).
+each finger the sign-off took 337 CPU-minutes (trim 191 s a run against 62 s here).
 
 doc/soa.md is the recorded SOA run at vin 3.6 V, fast_hot, and doc/crossings.md the crossing
 runs, both made with `make soa` and `make crossings` on this circuit (the SOA run on the
@@ -117,28 +117,28 @@ schematic, the crossings with bias, OTA and boblet_diff extracted).
 
 ## Sign-off time
 
-The last CI run took 957 s wall on 8 cores and 6791 CPU-seconds (6724 s user, 68 s system), or
-113 CPU-minutes against the 150 that a 2-core CI machine allows. Each bench's share of the models
+The last CI run took 915 s wall on 8 cores and 6342 CPU-seconds (6277 s user, 65 s system), or
+106 CPU-minutes against the 150 that a 2-core CI machine allows. Each bench's share of the models
 configuration, from `make times` in that run:
 
 | bench | runs | seconds | mean a run | longest run | share |
 |---|---|---|---|---|---|
-| trim | 63 | 4301 | 68 | 301 | 66.8 % |
-| stab | 42 | 661 | 16 | 25 | 10.3 % |
-| startup | 24 | 293 | 12 | 17 | 4.6 % |
-| step | 12 | 272 | 23 | 26 | 4.2 % |
-| servo_blk | 61 | 256 | 4 | 7 | 4.0 % |
-| rangesw | 6 | 228 | 38 | 55 | 3.5 % |
-| rangeload | 3 | 98 | 33 | 38 | 1.5 % |
-| diff_blk | 3 | 60 | 20 | 22 | 0.9 % |
-| whole | 3 | 60 | 20 | 24 | 0.9 % |
-| noise | 3 | 51 | 17 | 18 | 0.8 % |
-| psrr | 3 | 48 | 16 | 17 | 0.7 % |
-| loopgain | 2 | 42 | 21 | 24 | 0.7 % |
-| ota_blk | 3 | 28 | 9 | 10 | 0.4 % |
-| iq | 2 | 27 | 14 | 17 | 0.4 % |
-| div_blk | 3 | 10 | 3 | 4 | 0.2 % |
-| all | 233 | 6435 | | | 100 % |
+| trim | 63 | 3882 | 62 | 282 | 65.3 % |
+| stab | 42 | 631 | 15 | 24 | 10.6 % |
+| startup | 24 | 285 | 12 | 17 | 4.8 % |
+| step | 12 | 282 | 24 | 33 | 4.7 % |
+| servo_blk | 61 | 238 | 4 | 6 | 4.0 % |
+| rangesw | 6 | 221 | 37 | 51 | 3.7 % |
+| rangeload | 3 | 89 | 30 | 34 | 1.5 % |
+| diff_blk | 3 | 59 | 20 | 21 | 1.0 % |
+| whole | 3 | 58 | 19 | 21 | 1.0 % |
+| noise | 3 | 53 | 18 | 21 | 0.9 % |
+| psrr | 3 | 51 | 17 | 17 | 0.9 % |
+| loopgain | 2 | 36 | 18 | 19 | 0.6 % |
+| ota_blk | 3 | 26 | 9 | 10 | 0.4 % |
+| iq | 2 | 24 | 12 | 15 | 0.4 % |
+| div_blk | 3 | 8 | 3 | 3 | 0.1 % |
+| all | 233 | 5943 | | | 100 % |
 
 ## Running it
 
