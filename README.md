@@ -70,6 +70,10 @@ The figures below come from the last CI run, `make test` on a clean clone of com
 extracted layouts (fingers joined) and boblet_pass, boblet_div and boblet_ctrl from their
 schematics. Every missed row is in signoff/pending with its figure.
 
+Each worst value is taken over the three sign-off corners and over the conditions of its row.
+The corners are tt (typical transistors and passives, 3.3 V, 27 C), slow_cold (ss, 1.8 V, -40 C,
+worst-case passives) and fast_hot (ff, 3.6 V, 85 C, best-case passives).
+
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
 | function_tt, function | at most 2.0 % | 0.27 / 1.30 % | tt / slow_cold | met |
@@ -88,7 +92,7 @@ schematics. Every missed row is in signoff/pending with its figure.
 | ota_saturation_noload (own) | at least 0 mV | 220 mV | fast_hot, no load | met |
 | startup_full / startup_low | at most 20 us | 32.9 / 33.1 us | slow_cold | missed |
 | startup_overshoot (own) | at most 60 mV | 59.0 mV | fast_hot, 100 pF, low range | met |
-| range_switch | at most 40 mV | 285 mV | fast_hot, 100 pF | missed |
+| range_switch | at most 40 mV | 285 mV | fast_hot, 100 pF, return to the full range 20 us after leaving it | missed |
 | range_ready (own) | at most 150 mV | 147.0 mV | slow_cold | met |
 | fast_path_sign / fast_path_sink (own) | at most -10 mV / at least 50 uA | -226 mV / 63.6 uA | slow_cold | met |
 | ota_slew_fall / ota_slew_rise (own) | at least 1 V/us | 1.41 / 1.48 V/us | slow_cold | met |
@@ -99,6 +103,12 @@ schematics. Every missed row is in signoff/pending with its figure.
 | psrr_1k (stretch) | at least 40 dB | 44.8 dB | slow_cold | met, printed |
 | noise (stretch) | at most 80 uVrms | 287 uVrms | fast_hot | missed, printed |
 | bias_mirror_error (boblet_bias) | at most 5 % | 4.07 % | fast_hot | met |
+
+The overshoot_full figure is met at these corners but fails at 1.8 V and 85 C in the full range
+with 100 pF, at typical, slow and fast transistors. There the OTA pulls pg up too slowly, so Vout
+rises through the whole 1 us release. The range_switch figure comes from a return to the full range
+20 us after leaving it, before Vout has settled in the low range. A switch up from a settled low
+range moves Vout further.
 
 Some met rows keep little margin on the extracted core, each at one corner: startup_overshoot
 (1.0 mV), range_ready (3.0 mV) and step_settled_low (0.008 %). The design notes show how the level
