@@ -293,3 +293,9 @@ fixes below are in the kept circuit.
      - Low
      - None.
      - The recorded SOA run (`make soa`).
+   * - L8
+     - Low range, 10 pF, ff, 3.6 V, -40 C: after a light-load release the common gate's NMOS
+       side, cut off by each boost pulse, fires the next as it recovers.
+     - High
+     - Follower floor under gn, low range.
+     - release_settled_low_cold.

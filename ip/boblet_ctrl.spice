@@ -29,10 +29,10 @@ XNron range_on range_b vss vss sg13_hv_nmos w=1u l=0.6u
 * soft start
 * The series switch opens while en = 0, so the reset switch draws nothing from vref.
 XNss vref en_on ss_in vss sg13_hv_nmos w=4u l=0.6u ; a few kohm at 1.8 V, ss, -40 C
-XRss1 ss_in ss_1 vss rppd w=2u l=100u b=0 ; 4 x 12.9 kohm, with the 10 kohm source tau 1.85 us
-XRss2 ss_1 ss_2 vss rppd w=2u l=100u b=0
-XRss3 ss_2 ss_3 vss rppd w=2u l=100u b=0
-XRss4 ss_3 vrs vss rppd w=2u l=100u b=0
+XRss1 ss_in ss_1 vss rppd w=2u l=125u b=0 ; 4 x 16.2 kohm, with the 10 kohm source tau 2.2 us
+XRss2 ss_1 ss_2 vss rppd w=2u l=125u b=0
+XRss3 ss_2 ss_3 vss rppd w=2u l=125u b=0
+XRss4 ss_3 vrs vss rppd w=2u l=125u b=0
 XCss1 vrs vss cap_cmim w=70u l=70u ; 4 x 7.35 pF, about 18 uVrms at vout to 100 kHz
 XCss2 vrs vss cap_cmim w=70u l=70u
 XCss3 vrs vss cap_cmim w=70u l=70u

@@ -34,6 +34,22 @@ XMn dn gn x vss sg13_hv_nmos w=11.2u l=0.7u ng=4
 XMbp gp gp x x sg13_hv_pmos w=8u l=0.4u ng=2
 XMp dp gp x x sg13_hv_pmos w=32u l=0.4u ng=8
 
+* floor under gn in the low range
+* A fast rise lifts x, and XMa1 pulls gn to ground, cutting off XMbn and XMn.
+* XMtop's 0.5 uA needs about 0.3 us to bring gn back, while the PMOS side
+* drains x below its rest level, so XMn returns with some 100 mV of extra Vgs
+* and its spike fires the sink boost. At light load with 10 pF a boost lifts
+* Vout 100 to 250 mV, which is the next fast rise. XMgf stops gn 0.5 to 0.7 V
+* under its rest level instead. Its gate sits on two long diodes fed from pb,
+* which track gn's two Vgs and leave XMgf about 0.5 V of Vgs and 1 nA at most
+* at rest. It is off in the full range, where it raises the 20 mA undershoot
+* at fast_hot.
+XMgs gss fen vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+XMgr gs pb gss vin sg13_hv_pmos w=1u l=1u ng=1
+XMgb gs gs ga vss sg13_hv_nmos w=0.5u l=10u ng=1
+XMga ga ga vss vss sg13_hv_nmos w=0.5u l=10u ng=1
+XMgf vin gs gn vss sg13_hv_nmos w=1u l=0.6u ng=1
+
 * sink path: 1:1 PMOS mirror, 1:6 NMOS mirror into pg
 XMpd dn dn vin vin sg13_hv_pmos w=12.8u l=0.8u ng=4
 XMpc nd2 dn vin vin sg13_hv_pmos w=12.8u l=0.8u ng=4

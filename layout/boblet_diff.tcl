@@ -103,8 +103,8 @@ foreach name $capacitors {
 # NMOS, and the PMOS of the push path and the well on x at the start of the
 # upper band. The other devices follow in netlist order.
 set bands {
-    {{xmhp xmhr xmhl xmbo xmbd xmbt} {xmbc xmpc xmpd} {xmnd2 xmsk xmn xmbn xma1 xma2 xmj} sg13_hv_nmos {xmyd xmrc}}
-    {{xmbp xmp} {xmpd2 xmpu} sg13_hv_pmos {xmyq xmrt xmrd xmrh xmrl xmro}}
+    {{xmhp xmhr xmhl xmbo xmbd xmbt} {xmbc xmpc xmpd} {xmnd2 xmsk xmn xmbn xma1 xmgf xma2 xmj} sg13_hv_nmos {xmyd xmrc} {xmgb xmga}}
+    {{xmbp xmp} {xmpd2 xmpu} sg13_hv_pmos {xmyq xmrt xmrd xmrh xmrl xmro} {xmgs xmgr}}
 }
 set placed [concat {*}[concat {*}$bands]]
 set rows {}

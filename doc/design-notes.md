@@ -376,6 +376,37 @@ and Vout reads 1.1952 V at tt against 1.1949 V without the offset, 1.1981 V at s
 1.2044 V with sv at 0.70 V, away from its rail. range_switch reads 285 mV at fast_hot in the
 clean-clone CI run of 56e1afa (498.6 mV before the flag, extracted); startup_low stays open.
 
+**Light-load release at ff, 3.6 V, -40 C (closed by a floor under gn).** A 2 mA release to 10 uA
+or to no load in the low range with 10 pF left Vout cycling between about 0.95 and 1.49 V at ff,
+3.6 V and -40 C: 22.9 and 18.7 % off 1.200 V 9 to 14 us after the release (`signoff sim`, core
+extracted), a case that no sign-off corner reached. Probes show a ring near 3 MHz. A boost pulse
+lifts Vout, Cf lifts x, XMa1 pulls gn to ground and cuts off XMbn and XMn, and XMtop's 0.5 uA
+needs about 0.3 us to bring gn back while the push side drains x some 100 mV below its rest
+level. XMn then returns with that much extra Vgs and its spike fires the boost again, each time
+from a higher Vout, until the OTA's rise boost lifts pg to vin and the next fall starts over. The
+flag reads as high at the dip below target as at the false firings above it (0.6 to 0.7 V), so
+no hold on it can part the two. With the old core a 16x or 64x hold, a 2.25x boost threshold, no
+flag push and a doubled XMtop all still cycled (by-hand decks on the extracted netlist), and a
+boost of 8x instead of 12x settled but raised undershoot_low at tt from 149 to 192 mV. A follower
+from vin on gn (XMgf), with its gate on two diodes fed from pb, ends the ring. Its diodes were
+first 0.5 um by 4 um: the nominal runs settled, but 4 of the 40 mismatch runs at -40 C still
+cycled (the row's two loads at fast_hot, at -40 and 85 C, with 20 fixed seeds: `signoff sim` on a
+copy of the configuration with samples, not part of CI). At 10 um gn stops closer to its rest
+level and recovers sooner. The same 80 runs, drawn anew because the redraw renumbers the devices,
+then leave one cycling: seed 17 at -40 C with 10 uA, 12.4 %, between 1.18 and 1.34 V. Six more
+end 2.0 to 3.7 % off with code 0000 (seeds 2, 3, 11, 17, 18); the two probed, seed 2 at -40 C and
+seed 3 at 85 C, settle low without a cycle, seed 2 with sv at its lower rail before the step. The
+follower is off in the full range, where it raised undershoot_full at fast_hot from 146.5 to
+157.1 mV.
+
+**Start-up overshoot after the floor was drawn (soft start slowed).** The redrawn boblet_diff read
+startup_overshoot 60.7 to 61.2 mV at fast_hot, 100 pF, low range (59.0 mV before), about 1 mV from
+longer wiring of other nets and 0.7 mV from the floor's devices. Vout there catches up with the soft
+start at about 33 mV/us while the OTA's 1 uA tail lifts pg a few millivolts a microsecond, so the
+overshoot follows the soft start's rate. Its resistors went from 4 x 12.9 to 4 x 16.2 kohm (tau
+1.85 to 2.2 us), which gives 49.1 mV at that point and 53.9 mV at 10 pF, the new worst
+(`signoff sim startup`, final circuit).
+
 **Mismatch on the extracted core (open).** The sign-off renumbers the devices of an extracted
 netlist, so a seed draws a different mismatch on the drawn blocks than on their schematics. In the
 clean-clone CI run of 6a6a773 (level flag, core extracted), seeds 3 and 7 (up to 5.64 % on the
