@@ -68,8 +68,9 @@ range falls.
 
 ## Results
 
-The figures below come from the last CI run, `make test` on a clean clone of commit 732ebee
-(2026-12-25, SIGNOFF OPEN; the run of 56e1afa, the same circuit, gave the same figures), with boblet_bias, boblet_ota and boblet_diff simulated from their
+The figures below come from the last CI run, `make test` on a clean clone of commit f701f7d
+(2026-12-26, SIGNOFF FAIL on diff_balance_0ma, then not on the pending list), with boblet_bias,
+boblet_ota and boblet_diff simulated from their
 extracted layouts (fingers joined) and boblet_pass, boblet_div and boblet_ctrl from their
 schematics. Every missed row is in signoff/pending with its figure.
 
@@ -81,48 +82,55 @@ worst-case passives) and fast_hot (ff, 3.6 V, 85 C, best-case passives).
 |---|---|---|---|---|
 | function_tt, function | at most 2.0 % | 0.27 / 1.30 % | tt / slow_cold | met |
 | vout_trim | at most 2.0 % | 0.62 % | fast_hot | met |
-| vout_trim_mc | at most 2.0 % | 2.42 %; 7 of 60 runs no value | slow_cold seed 20, -40 C, low range, 2 mA, 1.8 V | missed |
-| vout_untrimmed (stretch) | reported | -0.80 to +0.16 % over the 53 runs that gave a value | | printed |
-| pm_full | at least 45 deg | 64.0 deg | fast_hot, 10 pF, 200 uA | met |
-| pm_low | at least 45 deg | 68.7 deg | fast_hot, 10 pF, 200 uA | met |
+| vout_trim_mc | at most 2.0 % | 7.12 %; 2 of 60 runs no value | fast_hot seed 2, -40 C, low range, 2 mA, 3.6 V | missed |
+| vout_untrimmed (stretch) | reported | -1.03 to +0.15 % over the 58 runs that gave a value | | printed |
+| pm_full | at least 45 deg | 63.3 deg | fast_hot, 10 pF, 200 uA | met |
+| pm_low | at least 45 deg | 68.5 deg | fast_hot, 10 pF, 200 uA | met |
 | loop_minimum_phase_full / _low (own) | within 10 deg of 0 at 1 Hz | -0.94 / -2.44 deg | tt, 100 pF | met |
-| undershoot_full / overshoot_full | at most 150 mV | 178.1 / 141.6 mV | slow_cold / fast_hot | missed / met |
-| undershoot_low / overshoot_low | at most 150 mV | 213.3 / 350.5 mV | slow_cold / fast_hot | missed |
-| release_settled_full / _low (own) | at most 2 % | 0.85 / 1.60 % | slow_cold, 10 pF | met |
-| iq_full / iq_low | at most 120 / 20 uA | 69.0 / 14.9 uA | tt | met |
+| undershoot_full / overshoot_full | at most 150 mV | 178.2 / 143.7 mV | slow_cold / fast_hot | missed / met |
+| undershoot_low / overshoot_low | at most 150 mV | 213.4 / 354.8 mV | slow_cold / fast_hot | missed |
+| release_settled_full / _low (own) | at most 2 % | 0.90 / 1.64 % | slow_cold, 10 pF | met |
+| release_settled_low_cold (own) | at most 2 % | 0.83 % | fast_hot at -40 C, 10 pF, no load | met |
+| iq_full / iq_low | at most 120 / 20 uA | 69.0 / 15.0 uA | tt | met |
 | loop_gain_dc | at least 40 dB | 88.3 dB | slow_cold, 1.8 V, 20 mA | met |
 | ota_saturation / pass_saturation | at least 0 mV | 131 / 262 mV | slow_cold, 1.8 V, 20 mA | met |
 | ota_saturation_noload (own) | at least 0 mV | 220 mV | fast_hot, no load | met |
-| startup_full / startup_low | at most 20 us | 32.9 / 33.1 us | slow_cold | missed |
-| startup_overshoot (own) | at most 60 mV | 59.0 mV | fast_hot, 100 pF, low range | met |
-| range_switch | at most 40 mV | 285 mV | fast_hot, 100 pF, return to the full range 20 us after leaving it | missed |
-| range_ready (own) | at most 150 mV | 147.0 mV | slow_cold | met |
-| fast_path_sign / fast_path_sink (own) | at most -10 mV / at least 50 uA | -226 mV / 63.6 uA | slow_cold | met |
+| startup_full / startup_low | at most 20 us | 32.9 / 32.9 us | slow_cold | missed |
+| startup_overshoot (own) | at most 60 mV | 53.9 mV | fast_hot, 10 pF, low range | met |
+| range_switch | at most 40 mV | 286 mV | fast_hot, 100 pF, return to the full range 20 us after leaving it | missed |
+| range_ready (own) | at most 150 mV | 146.5 mV | slow_cold | met |
+| fast_path_sign / fast_path_sink (own) | at most -10 mV / at least 50 uA | -224 mV / 63.1 uA | slow_cold | met |
 | ota_slew_fall / ota_slew_rise (own) | at least 1 V/us | 1.41 / 1.48 V/us | slow_cold | met |
-| diff_balance_0ma / 1ma / 20ma (own) | sigma at most 0.12 / 0.19 / 0.68 uA | 0.039 / 0.039 / 0.039 uA | tt | met |
+| diff_balance_0ma / 1ma / 20ma (own) | sigma at most 0.12 / 0.19 / 0.68 uA | 0.139 / 0.166 / 0.229 uA | tt | missed / met / met |
 | diff_saturation_noload (own) | at least 0 mV | 133 mV | fast_hot | met |
-| settled-Vout rows (own) | at most 2 % | 1.99 % | step, low range, fast_hot | met |
+| settled-Vout rows (own) | at most 2 % | 0.95 % | step, full range, slow_cold | met |
 | trim_step_min / trim_step_max (own) | 0.9 to 1.1 % a code | 0.94 / 1.07 % | div_blk | met |
-| psrr_1k (stretch) | at least 40 dB | 44.8 dB | slow_cold | met, printed |
+| psrr_1k (stretch) | at least 40 dB | 44.7 dB | slow_cold | met, printed |
 | noise (stretch) | at most 80 uVrms | 287 uVrms | fast_hot | missed, printed |
 | bias_mirror_error (boblet_bias) | at most 5 % | 4.07 % | fast_hot | met |
 
 The overshoot_full figure is met at these corners but fails at 1.8 V and 85 C in the full range
-with 100 pF, at typical, slow and fast transistors. There the OTA pulls pg up too slowly, so Vout
-rises through the whole 1 us release. The range_switch figure comes from a return to the full range
-20 us after leaving it, before Vout has settled in the low range. A switch up from a settled low
-range moves Vout further.
+with 100 pF, at typical, slow and fast transistors (160.8, 165.7 and 156.2 mV with the tt,
+slow_cold and fast_hot passives, `signoff sim step` on this circuit outside CI). There the OTA
+pulls pg up too slowly, so Vout rises through the whole 1 us release. The range_switch figure
+comes from a return to the full range 20 us after leaving it, before Vout has settled in the low
+range. A switch up from a settled low range moves Vout further.
 
-Some met rows keep little margin on the extracted core, each at one corner: startup_overshoot
-(1.0 mV), range_ready (3.0 mV) and step_settled_low (0.008 %). The design notes show how the level
-flag's threshold trades the first two.
+Two mismatch seeds fail far from the rest. Seed 2 reads Vout 5.9 to 7.1 % low at -40 C (low
+range, 2 mA) at every corner, and seed 7 leaves the current amplifier's servo at its lower rail at
+tt with no load (sv 0.06 V, Vout 1.159 V), which sets the diff_balance_0ma figure. Each circuit
+change draws the seeds anew on the extracted netlist, whose devices are renumbered.
+
+Some figures keep little margin: range_ready (3.5 mV at slow_cold), and undershoot_low, which is
+missed at slow_cold, at tt (1.0 mV) and fast_hot (2.0 mV).
 
 The three drawn blocks pass DRC, LVS and their own rows in their kind-analog configurations
 (signoff/boblet_bias.toml, boblet_ota.toml and boblet_diff.toml, each SIGNOFF PASS in the last
 CI run), and layout/rules.py finds no LU.b or wide-metal spacing fault in any of them. The whole
 circuit simulates the three drawn blocks from Magic's extraction with each device's fingers joined
 into one instance (layout/fingers.py), which keeps their wiring capacitance. With a device for
-each finger the sign-off took 337 CPU-minutes (trim 191 s a run against 62 s here).
+each finger an earlier sign-off took 337 CPU-minutes (trim 191 s a run, against 62 s with the
+fingers joined on the same machine).
 
 doc/soa.md is the recorded SOA run at vin 3.6 V, fast_hot, and doc/crossings.md the crossing
 runs, both made with `make soa` and `make crossings` on this circuit (the SOA run on the
@@ -130,28 +138,31 @@ schematic, the crossings with bias, OTA and boblet_diff extracted).
 
 ## Sign-off time
 
-The last CI run took 915 s wall on 8 cores and 6342 CPU-seconds (6277 s user, 65 s system), or
-106 CPU-minutes against the 150 that a 2-core CI machine allows. Each bench's share of the models
-configuration, from `make times` in that run:
+The last CI run took 1251 s wall on 8 cores and 9055 CPU-seconds (8992 s user, 63 s system), or
+151 CPU-minutes, one over the 150 that a 2-core CI machine allows. The circuit did not cost it: one
+step run at tt in the low range takes 25.2 CPU-seconds alone on this machine, against 25.1 with the
+previous boblet_diff, and the same runs took 1.3 to 1.8 times as long each with eight in parallel
+(div_blk, whose circuit is unchanged, 4 against 3 s in the previous CI run). Each bench's share of
+the models configuration, from `make times` in that run:
 
 | bench | runs | seconds | mean a run | longest run | share |
 |---|---|---|---|---|---|
-| trim | 63 | 3882 | 62 | 282 | 65.3 % |
-| stab | 42 | 631 | 15 | 24 | 10.6 % |
-| startup | 24 | 285 | 12 | 17 | 4.8 % |
-| step | 12 | 282 | 24 | 33 | 4.7 % |
-| servo_blk | 61 | 238 | 4 | 6 | 4.0 % |
-| rangesw | 6 | 221 | 37 | 51 | 3.7 % |
-| rangeload | 3 | 89 | 30 | 34 | 1.5 % |
-| diff_blk | 3 | 59 | 20 | 21 | 1.0 % |
-| whole | 3 | 58 | 19 | 21 | 1.0 % |
-| noise | 3 | 53 | 18 | 21 | 0.9 % |
-| psrr | 3 | 51 | 17 | 17 | 0.9 % |
-| loopgain | 2 | 36 | 18 | 19 | 0.6 % |
-| ota_blk | 3 | 26 | 9 | 10 | 0.4 % |
-| iq | 2 | 24 | 12 | 15 | 0.4 % |
-| div_blk | 3 | 8 | 3 | 3 | 0.1 % |
-| all | 233 | 5943 | | | 100 % |
+| trim | 63 | 5014 | 80 | 113 | 58.1 % |
+| stab | 42 | 1146 | 27 | 41 | 13.3 % |
+| step | 14 | 596 | 43 | 51 | 6.9 % |
+| startup | 24 | 478 | 20 | 32 | 5.5 % |
+| servo_blk | 61 | 420 | 7 | 11 | 4.9 % |
+| rangesw | 6 | 346 | 58 | 69 | 4.0 % |
+| rangeload | 3 | 125 | 42 | 48 | 1.4 % |
+| noise | 3 | 98 | 33 | 40 | 1.1 % |
+| diff_blk | 3 | 93 | 31 | 34 | 1.1 % |
+| psrr | 3 | 76 | 25 | 29 | 0.9 % |
+| whole | 3 | 76 | 25 | 27 | 0.9 % |
+| loopgain | 2 | 66 | 33 | 37 | 0.8 % |
+| iq | 2 | 46 | 23 | 30 | 0.5 % |
+| ota_blk | 3 | 34 | 11 | 14 | 0.4 % |
+| div_blk | 3 | 12 | 4 | 5 | 0.1 % |
+| all | 235 | 8626 | | | 100 % |
 
 ## Running it
 

@@ -443,6 +443,14 @@ what 20 seeds can tell apart, and the drawable size costs a tenth of the boost, 
 stays without XMbs. The cycle needs a servo that sees boblet_diff's own net current rather than
 a copy of its boost.
 
+**Servo at its lower rail under a new draw (open).** With the floor under gn drawn, the
+clean-clone CI run of 2026-12-26 draws every seed anew. Seed 7 then leaves sv at 0.06 V, with
+XMsv off, at tt, full range, no load. boblet_diff leaves 0.67 uA net at pg, Vout sits at 1.159 V,
+and diff_balance_0ma reads 0.139 uA sigma (0.039 uA in the previous draw). The floor is off in
+the full range, with its gate at 2 mV there. Seed 2 reads 5.9 to 7.1 % low at -40 C, low range,
+2 mA, 3.6 V at every corner, where seeds 5 and 20 of the previous draw read 2.09 to 2.42 %. The
+servo's range against mismatch is the likely common cause; seed 2 was not probed.
+
 **Loop gain at zero load with the OTA extracted.** With the extracted OTA the stab bench reads a
 loop gain that is not minimum-phase at zero load (phase +43 degrees at 100 Hz and +246 degrees at
 100 kHz, pm_deg -60.9 at tt, low range, 100 pF), while the schematic OTA reads a minimum-phase loop
