@@ -68,11 +68,11 @@ range falls.
 
 ## Results
 
-The figures below come from the last CI run, `make test` on a clean clone of commit f701f7d
-(2026-12-26, SIGNOFF FAIL on diff_balance_0ma, then not on the pending list), with boblet_bias,
-boblet_ota and boblet_diff simulated from their
-extracted layouts (fingers joined) and boblet_pass, boblet_div and boblet_ctrl from their
-schematics. Every missed row is in signoff/pending with its figure.
+The figures below come from the last CI run, `make test` on a clean clone of commit 6e5d5c0
+(2026-12-26, SIGNOFF OPEN; the run of f701f7d, the same circuit, gave the same figures), with
+boblet_bias, boblet_ota and boblet_diff simulated from their extracted layouts (fingers joined)
+and boblet_pass, boblet_div and boblet_ctrl from their schematics. Every missed row is in
+signoff/pending with its figure.
 
 Each worst value is taken over the three sign-off corners and over the conditions of its row.
 The corners are tt (typical transistors and passives, 3.3 V, 27 C), slow_cold (ss, 1.8 V, -40 C,
@@ -138,31 +138,31 @@ schematic, the crossings with bias, OTA and boblet_diff extracted).
 
 ## Sign-off time
 
-The last CI run took 1251 s wall on 8 cores and 9055 CPU-seconds (8992 s user, 63 s system), or
-151 CPU-minutes, one over the 150 that a 2-core CI machine allows. The circuit did not cost it: one
+The last CI run took 1278 s wall on 8 cores and 9273 CPU-seconds (9209 s user, 64 s system), or
+155 CPU-minutes, over the 150 that a 2-core CI machine allows. The circuit did not cost it: one
 step run at tt in the low range takes 25.2 CPU-seconds alone on this machine, against 25.1 with the
-previous boblet_diff, and the same runs took 1.3 to 1.8 times as long each with eight in parallel
-(div_blk, whose circuit is unchanged, 4 against 3 s in the previous CI run). Each bench's share of
+previous boblet_diff, while the CI runs, eight in parallel, took 1.3 to 1.8 times as long each as
+in the previous CI run (div_blk, whose circuit is unchanged, 4 against 3 s). Each bench's share of
 the models configuration, from `make times` in that run:
 
 | bench | runs | seconds | mean a run | longest run | share |
 |---|---|---|---|---|---|
-| trim | 63 | 5014 | 80 | 113 | 58.1 % |
-| stab | 42 | 1146 | 27 | 41 | 13.3 % |
-| step | 14 | 596 | 43 | 51 | 6.9 % |
-| startup | 24 | 478 | 20 | 32 | 5.5 % |
-| servo_blk | 61 | 420 | 7 | 11 | 4.9 % |
-| rangesw | 6 | 346 | 58 | 69 | 4.0 % |
-| rangeload | 3 | 125 | 42 | 48 | 1.4 % |
-| noise | 3 | 98 | 33 | 40 | 1.1 % |
-| diff_blk | 3 | 93 | 31 | 34 | 1.1 % |
-| psrr | 3 | 76 | 25 | 29 | 0.9 % |
-| whole | 3 | 76 | 25 | 27 | 0.9 % |
-| loopgain | 2 | 66 | 33 | 37 | 0.8 % |
-| iq | 2 | 46 | 23 | 30 | 0.5 % |
+| trim | 63 | 5184 | 82 | 119 | 58.7 % |
+| stab | 42 | 1179 | 28 | 42 | 13.3 % |
+| step | 14 | 557 | 40 | 52 | 6.3 % |
+| startup | 24 | 523 | 22 | 32 | 5.9 % |
+| servo_blk | 61 | 372 | 6 | 16 | 4.2 % |
+| rangesw | 6 | 368 | 61 | 69 | 4.2 % |
+| rangeload | 3 | 127 | 42 | 46 | 1.4 % |
+| diff_blk | 3 | 101 | 34 | 42 | 1.1 % |
+| psrr | 3 | 92 | 31 | 35 | 1.0 % |
+| whole | 3 | 92 | 31 | 41 | 1.0 % |
+| noise | 3 | 75 | 25 | 26 | 0.8 % |
+| loopgain | 2 | 72 | 36 | 39 | 0.8 % |
+| iq | 2 | 50 | 25 | 26 | 0.6 % |
 | ota_blk | 3 | 34 | 11 | 14 | 0.4 % |
-| div_blk | 3 | 12 | 4 | 5 | 0.1 % |
-| all | 235 | 8626 | | | 100 % |
+| div_blk | 3 | 12 | 4 | 6 | 0.1 % |
+| all | 235 | 8838 | | | 100 % |
 
 ## Running it
 
