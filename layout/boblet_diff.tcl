@@ -101,7 +101,8 @@ foreach name $capacitors {
 # the boost (its hold pair first) are placed together at the start of the
 # lower band, the PMOS of the sink path in a well of their own between the
 # NMOS, and the PMOS of the push path and the well on x at the start of the
-# upper band. The other devices follow in netlist order.
+# upper band. The other devices follow in netlist order, and the diodes and
+# switch of the floor under gn go last, away from the nets placed before them.
 set bands {
     {{xmhp xmhr xmhl xmbo xmbd xmbt} {xmbc xmpc xmpd} {xmnd2 xmsk xmn xmbn xma1 xmgf xma2 xmj} sg13_hv_nmos {xmyd xmrc} {xmgb xmga}}
     {{xmbp xmp} {xmpd2 xmpu} sg13_hv_pmos {xmyq xmrt xmrd xmrh xmrl xmro} {xmgs xmgr}}
