@@ -50,10 +50,14 @@ build/fingers/%.spice: build/layout/%.gds layout/fingers.py signoff/%.toml
 rules: layout
 	@for cell in $(LAYOUTS); do $(PYTHON) layout/rules.py build/layout/$$cell.gds $$cell || exit 1; done
 
+# at most six runs at once: with eight, each run took 1.1 to 1.8 times the CPU time on an
+# 8-core machine, while six cost no more than one alone
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+
 signoff: layout fingers
 	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 pending:

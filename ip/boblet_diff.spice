@@ -39,7 +39,7 @@ XMp dp gp x x sg13_hv_pmos w=32u l=0.4u ng=8
 * XMtop's 0.5 uA needs about 0.3 us to bring gn back, while the PMOS side
 * drains x below its rest level, so XMn returns with some 100 mV of extra Vgs
 * and its spike fires the sink boost. At light load with 10 pF a boost lifts
-* Vout 100 to 250 mV, which is the next fast rise. XMgf stops gn 0.5 to 0.7 V
+* Vout 100 to 250 mV, which is the next fast rise. XMgf stops gn 0.3 to 0.5 V
 * under its rest level instead. Its gate sits on two long diodes fed from pb,
 * which track gn's two Vgs and leave XMgf about 0.5 V of Vgs and 1 nA at most
 * at rest. It is off in the full range, where it raises the 20 mA undershoot

@@ -18,7 +18,8 @@ when the input error leaves a 60 mV dead zone. A level flag from the OTA, raised
 is raised. The flag follows the OTA's output current and lags a fast output by a few hundred
 nanoseconds, so after a release with 10 pF the boost still fires on the dip that follows, and a
 few times more while the output rings, for up to a few microseconds. In the low range a floor under
-the gate of the common gate's NMOS side keeps those pulses from building into a cycle.
+the gate of the common gate's NMOS side keeps those pulses from building into a cycle in the nominal
+circuit; one of 80 mismatch runs of that release still cycles (signoff/pending).
 
 Every block is a hand-written SPICE subcircuit of sg13_hv devices, rppd resistors and cap_cmim
 capacitors, with estimated wire loads (cparasitic) on the long nets. The divider netlist is typed
@@ -45,7 +46,7 @@ out by a short script (ip/gen_div.tcl) beside it.
 | boblet_ldo | ip/boblet_ldo.spice | top level: wires the six blocks, nothing else |
 | boblet_bias | ip/boblet_bias.spice | cascoded NMOS tree from the 1 uA reference: vbp for the OTA tail, ibd for the differentiator; branches scaled by the range |
 | boblet_ota | ip/boblet_ota.spice | PMOS-input symmetric OTA, B = 1, fixed 4 / 1 uA tail; a boost pair on the same tail drives dead-zone current comparators and mirrors that sink or source about 20 uA (low range) into pg on an input error above about 60 mV; a level flag (high) to boblet_diff while it sources 1.375x what it sinks |
-| boblet_diff | ip/boblet_diff.spice | Cf (2.28 pF full, 1.50 pF low) into a regulated class-AB common gate; sink through 1:1 PMOS and 1:6 NMOS mirrors, push through NMOS and 1:6 PMOS mirrors, 1.3 uA input quiescent; servo on the push quiescent from the OTA's replicas (srv), held in reset about 10 us after pu; sink-only boost, held off until the servo is released and while the OTA's level flag conducts; in the low range, a follower that stops the common gate's NMOS gate 0.5 to 0.7 V under its rest level; edge detector and full-range rise boost |
+| boblet_diff | ip/boblet_diff.spice | Cf (2.28 pF full, 1.50 pF low) into a regulated class-AB common gate; sink through 1:1 PMOS and 1:6 NMOS mirrors, push through NMOS and 1:6 PMOS mirrors, 1.3 uA input quiescent; servo on the push quiescent from the OTA's replicas (srv), held in reset about 10 us after pu; sink-only boost, held off until the servo is released and while the OTA's level flag conducts; in the low range, a follower that stops the common gate's NMOS gate 0.3 to 0.5 V under its rest level; edge detector and full-range rise boost |
 | boblet_pass | ip/boblet_pass.spice | ten 300 um x 0.5 um PMOS segments, nine behind PMOS source switches; 7 pF Miller cmim from pg to the drains; pg pull-up |
 | boblet_div | ip/boblet_div.spice | 2046-unit rppd string, 16 taps, NMOS mux tree (offset binary), compensating capacitors at fb, 30 uA bleed leg |
 | boblet_ctrl | ip/boblet_ctrl.spice | Schmitt inputs, soft start of the reference (tau 2.2 us), pull-up release timer, range sequence with 2 us ramps of the source switches |

@@ -376,7 +376,7 @@ and Vout reads 1.1952 V at tt against 1.1949 V without the offset, 1.1981 V at s
 1.2044 V with sv at 0.70 V, away from its rail. range_switch reads 285 mV at fast_hot in the
 clean-clone CI run of 56e1afa (498.6 mV before the flag, extracted); startup_low stays open.
 
-**Light-load release at ff, 3.6 V, -40 C (closed by a floor under gn).** A 2 mA release to 10 uA
+**Light-load release at ff, 3.6 V, -40 C (closed by a floor under gn; one mismatch run open).** A 2 mA release to 10 uA
 or to no load in the low range with 10 pF left Vout cycling between about 0.95 and 1.49 V at ff,
 3.6 V and -40 C: 22.9 and 18.7 % off 1.200 V 9 to 14 us after the release (`signoff sim`, core
 extracted), a case that no sign-off corner reached. Probes show a ring near 3 MHz. A boost pulse
@@ -391,8 +391,9 @@ boost of 8x instead of 12x settled but raised undershoot_low at tt from 149 to 1
 from vin on gn (XMgf), with its gate on two diodes fed from pb, ends the ring. Its diodes were
 first 0.5 um by 4 um: the nominal runs settled, but 4 of the 40 mismatch runs at -40 C still
 cycled (the row's two loads at fast_hot, at -40 and 85 C, with 20 fixed seeds: `signoff sim` on a
-copy of the configuration with samples, not part of CI). At 10 um gn stops closer to its rest
-level and recovers sooner. The same 80 runs, drawn anew because the redraw renumbers the devices,
+copy of the configuration with samples, not part of CI), with gn stopping 0.5 to 0.7 V under its
+rest level. At 10 um it stops 0.3 to 0.5 V under (0.75 V at slow_cold, where the diodes run out
+of headroom) and recovers sooner. The same 80 runs, drawn anew because the redraw renumbers the devices,
 then leave one cycling: seed 17 at -40 C with 10 uA, 12.4 %, between 1.18 and 1.34 V. Six more
 end 2.0 to 3.7 % off with code 0000 (seeds 2, 3, 11, 17, 18); the two probed, seed 2 at -40 C and
 seed 3 at 85 C, settle low without a cycle, seed 2 with sv at its lower rail before the step. The
