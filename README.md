@@ -69,8 +69,9 @@ range falls.
 
 ## Results
 
-The figures below come from the last CI run, `make test` on a clean clone of commit 6e5d5c0
-(2026-12-26, SIGNOFF OPEN; the run of f701f7d, the same circuit, gave the same figures), with
+The figures below come from the last CI run, `make test` on a clean clone of commit b57053b
+(2026-12-26, SIGNOFF OPEN; the runs of 6e5d5c0 and f701f7d, the same circuit, gave the same
+figures), with
 boblet_bias, boblet_ota and boblet_diff simulated from their extracted layouts (fingers joined)
 and boblet_pass, boblet_div and boblet_ctrl from their schematics. Every missed row is in
 signoff/pending with its figure.
@@ -139,31 +140,30 @@ schematic, the crossings with bias, OTA and boblet_diff extracted).
 
 ## Sign-off time
 
-The last CI run took 1278 s wall on 8 cores and 9273 CPU-seconds (9209 s user, 64 s system), or
-155 CPU-minutes, over the 150 that a 2-core CI machine allows. The circuit did not cost it: one
-step run at tt in the low range takes 25.2 CPU-seconds alone on this machine, against 25.1 with the
-previous boblet_diff, while the CI runs, eight in parallel, took 1.3 to 1.8 times as long each as
-in the previous CI run (div_blk, whose circuit is unchanged, 4 against 3 s). Each bench's share of
-the models configuration, from `make times` in that run:
+The last CI run took 1416 s wall on 8 cores and 7795 CPU-seconds (7743 s user, 52 s system), or
+130 CPU-minutes against the 150 that a 2-core CI machine allows. The Makefile runs at most six
+simulations at once (SIGNOFF_JOBS): with eight at once the run of 6e5d5c0 took 155 CPU-minutes,
+while a trim run costs 57 to 60 CPU-seconds alone or six at once on this machine. Each bench's
+share of the models configuration, from `make times` in that run:
 
 | bench | runs | seconds | mean a run | longest run | share |
 |---|---|---|---|---|---|
-| trim | 63 | 5184 | 82 | 119 | 58.7 % |
-| stab | 42 | 1179 | 28 | 42 | 13.3 % |
-| step | 14 | 557 | 40 | 52 | 6.3 % |
-| startup | 24 | 523 | 22 | 32 | 5.9 % |
-| servo_blk | 61 | 372 | 6 | 16 | 4.2 % |
-| rangesw | 6 | 368 | 61 | 69 | 4.2 % |
-| rangeload | 3 | 127 | 42 | 46 | 1.4 % |
-| diff_blk | 3 | 101 | 34 | 42 | 1.1 % |
-| psrr | 3 | 92 | 31 | 35 | 1.0 % |
-| whole | 3 | 92 | 31 | 41 | 1.0 % |
-| noise | 3 | 75 | 25 | 26 | 0.8 % |
-| loopgain | 2 | 72 | 36 | 39 | 0.8 % |
-| iq | 2 | 50 | 25 | 26 | 0.6 % |
-| ota_blk | 3 | 34 | 11 | 14 | 0.4 % |
-| div_blk | 3 | 12 | 4 | 6 | 0.1 % |
-| all | 235 | 8838 | | | 100 % |
+| trim | 63 | 4344 | 69 | 95 | 59.5 % |
+| stab | 42 | 950 | 23 | 35 | 13.0 % |
+| step | 14 | 470 | 34 | 42 | 6.4 % |
+| startup | 24 | 406 | 17 | 21 | 5.6 % |
+| servo_blk | 61 | 320 | 5 | 10 | 4.4 % |
+| rangesw | 6 | 296 | 49 | 59 | 4.1 % |
+| rangeload | 3 | 110 | 37 | 39 | 1.5 % |
+| whole | 3 | 81 | 27 | 30 | 1.1 % |
+| diff_blk | 3 | 76 | 25 | 26 | 1.0 % |
+| noise | 3 | 68 | 23 | 24 | 0.9 % |
+| psrr | 3 | 66 | 22 | 23 | 0.9 % |
+| loopgain | 2 | 47 | 24 | 26 | 0.6 % |
+| iq | 2 | 35 | 18 | 20 | 0.5 % |
+| ota_blk | 3 | 27 | 9 | 9 | 0.4 % |
+| div_blk | 3 | 10 | 3 | 4 | 0.1 % |
+| all | 235 | 7306 | | | 100 % |
 
 ## Running it
 
