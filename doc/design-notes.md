@@ -444,13 +444,44 @@ what 20 seeds can tell apart, and the drawable size costs a tenth of the boost, 
 stays without XMbs. The cycle needs a servo that sees boblet_diff's own net current rather than
 a copy of its boost.
 
-**Servo at its lower rail under a new draw (open).** With the floor under gn drawn, the
-clean-clone CI run of 2026-12-26 draws every seed anew. Seed 7 then leaves sv at 0.06 V, with
-XMsv off, at tt, full range, no load. boblet_diff leaves 0.67 uA net at pg, Vout sits at 1.159 V,
-and diff_balance_0ma reads 0.139 uA sigma (0.039 uA in the previous draw). The floor is off in
-the full range, with its gate at 2 mV there. Seed 2 reads 5.9 to 7.1 % low at -40 C, low range,
-2 mA, 3.6 V at every corner, where seeds 5 and 20 of the previous draw read 2.09 to 2.42 %. The
-servo's range against mismatch is the likely common cause; seed 2 was not probed.
+**Servo at its lower rail under a new draw (open, five attempts not kept).** With the floor under
+gn drawn, the clean-clone CI run of 2026-12-26 draws every seed anew. Seed 7 then leaves sv at
+0.06 V, with XMsv off, at tt, full range, no load: boblet_diff leaves 0.67 uA net at pg, Vout
+sits at 1.159 V, and diff_balance_0ma reads 0.139 uA sigma (0.039 uA in the previous draw).
+Seed 2 of the trim bench reads 5.9 to 7.1 % low at -40 C, low range, 2 mA, 3.6 V; a probe of its
+hold deck at tt shows sv at 0.01 to 0.03 V throughout. Operating points of servo_blk (by hand,
+tt, 20 seeds, and the nominal circuit at seven corner, supply and temperature points, extracted
+core) show the cause. The servo supplies only what the 3/4 mirror XMnc leaves, 14 to 27 % of the
+push diode's current, while the weak-inversion mirrors (XMnd/XMnc and XMnd2/XMsk about 6 %
+sigma each, the dn/dp split about 3 %) move the need by about 9 % sigma, so the servo's range
+below its rest is some 2 sigma. Seed 7 would need the servo to take 7 % of the push diode's
+current away; seed 5 sits at 1 %. The servo's range above its rest is set by XMsv's headroom at
+1.8 V: sv tops out at 1.76 V at ss, -40 C. Every attempt below widened the lower range; each is a
+new draw, judged by `signoff sim` on the extracted core, by hand:
+
+| attempt | what changed | what it fixed | what it broke |
+|---|---|---|---|
+| 1 | XMst (3.2/0.8 um PMOS on dn) takes 1/4 of the sink input from the push diode, so the servo supplies 35 to 50 %; servo resistor 0.55 Mohm so XMsv still reaches twice its rest at 1.8 V | diff_balance 0.044 uA sigma | trim tt seed 7: a 5 MHz ring in the low range after the switch down, boost firing each cycle, 6.4 % still moving: sv rests 0.5 V higher in the full range, and the surplus push after the switch starts it (the same state with a fixed pb-derived steal rings for 28 us) |
+| 2 | as 1, the resistor four times as long in the low range (switch XMrs), half the 10 pF switched out there | vout_trim_mc 0.83 % worst, all 60 runs with a value; diff_balance 0.046 uA; range_switch 251 mV (286) | CI-style run: startup_overshoot 86.5 mV (fast_hot, 100 pF, low range: the precharge sits 0.23 V under the low range's rest), step_settled_full 2.47 % (tt: a servo twice as fast winds down 0.17 V during the 20 mA step and leaves Vout 30 mV high), release_settled_low 2.56 % (slow_cold); the floating half of the capacitor made the stab operating points fail at 1e15 and 1e16 ohm, 220 CPU-minutes |
+| 3 | as 2 with 21 pF (speed as before in both ranges), the switched 15 pF held at the precharge level in the low range, precharge fed there at all times | step_settled_full 0.95 % at tt | startup_low 42 us, startup_overshoot 125 mV (1 uA charges 21 pF in the low range), step_settled_full 2.31 % and release_settled_low 2.61 % at slow_cold |
+| 4 | the committed circuit with only XMst at 1/8 (1.6/0.8 um) and a 10x precharge | diff_balance 0.046 uA | trim tt 2 of 20 runs ring after the switch down (3.9 %); startup_overshoot 87 mV, release_settled_low 2.16 % (slow_cold), range_switch 324 mV |
+| 5 | XMst at 1/4 with the resistor of 1.1 Mohm in both ranges, XMsv 8 um wide for headroom, a 6x precharge | step_settled_full 0.44 % (slow_cold), 1.32 % (tt) | trim tt 2 of 20 runs ring after the switch down (3.5 %); startup_overshoot 82 mV, release_settled_low 2.39 % (slow_cold), range_switch 276 mV |
+
+Every variant with XMst reads release_settled_low 2.2 to 2.6 % at slow_cold (1.64 % without) and
+startup_overshoot 82 to 125 mV (53.9 mV without). The second comes from the precharge: it is a
+copy of XMsv fed from pb, while the servo's rest current follows the class-AB quiescent and
+spans 0.45 to 0.89 uA over the corners once the servo carries twice the share, so the precharge
+misses by twice the current it did. A wider servo range needs a precharge that follows the
+quiescent (or the push balance itself) and a rest level that a range switch keeps; the attempts
+above are not kept, and boblet_diff is unchanged. They agree with the seven attempts under "Servo
+cut off at -40 C, 3.6 V in the low range" below: widening the servo's range moves the precharge,
+start-up and settled rows, so the cure most likely narrows the mismatch spread itself. A sweep by
+hand of the servo_blk operating points (tt, full range, no load, 20 seeds, extracted core) with
+the mismatch of one group of devices turned off (mm_ok=0, which also redraws the others, so a
+change under about a point is noise) points at the push output mirror and the class-AB core:
+the servo share's sigma is 7.7 % of the push diode's current with all mismatch, 5.1 % with
+XMpd2/XMpu matched, 6.1 % with the core (MBN, MN, MBP, MP, MA1, MA2, XMtop) matched, 2.8 % with
+both, and 6.4 to 7.2 % with XMnd/XMnc, XMnd2/XMsk or XMpd/XMpc matched.
 
 **Loop gain at zero load with the OTA extracted.** With the extracted OTA the stab bench reads a
 loop gain that is not minimum-phase at zero load (phase +43 degrees at 100 Hz and +246 degrees at
