@@ -69,9 +69,9 @@ range falls.
 
 ## Results
 
-The figures below come from the last CI run, `make test` on a clean clone of commit ce56e73
-(2026-12-26, SIGNOFF OPEN; the runs of b57053b, 6e5d5c0 and f701f7d, the same circuit, gave the
-same figures), with
+The figures below come from the last CI run, `make test` on a clean clone of commit b3054b9
+(2026-12-26, SIGNOFF OPEN; the runs of ce56e73, b57053b, 6e5d5c0 and f701f7d, the same circuit,
+gave the same figures), with
 boblet_bias, boblet_ota and boblet_diff simulated from their extracted layouts (fingers joined)
 and boblet_pass, boblet_div and boblet_ctrl from their schematics. Every missed row is in
 signoff/pending with its figure.
@@ -140,30 +140,31 @@ schematic, the crossings with bias, OTA and boblet_diff extracted).
 
 ## Sign-off time
 
-The last CI run took 1369 s wall on 8 cores and 7558 CPU-seconds (7508 s user, 50 s system), or
-126 CPU-minutes against the 150 that a 2-core CI machine allows. The Makefile runs at most six
+The last CI run took 1459 s wall on 8 cores and 8070 CPU-seconds (8015 s user, 55 s system), or
+135 CPU-minutes against the 150 that a 2-core CI machine allows; the run of ce56e73 before it, on
+the same circuit, took 126 CPU-minutes, the difference lying mostly in trim (4572 against 4078 s). The Makefile runs at most six
 simulations at once (SIGNOFF_JOBS): with eight at once the run of 6e5d5c0 took 155 CPU-minutes,
 while a trim run costs 57 to 60 CPU-seconds alone or six at once on this machine. Each bench's
 share of the models configuration, from `make times` in that run:
 
 | bench | runs | seconds | mean a run | longest run | share |
 |---|---|---|---|---|---|
-| trim | 63 | 4078 | 65 | 89 | 57.4 % |
-| stab | 42 | 964 | 23 | 38 | 13.6 % |
-| step | 14 | 475 | 34 | 44 | 6.7 % |
-| startup | 24 | 427 | 18 | 24 | 6.0 % |
-| servo_blk | 61 | 341 | 6 | 11 | 4.8 % |
-| rangesw | 6 | 290 | 48 | 58 | 4.1 % |
-| rangeload | 3 | 118 | 39 | 44 | 1.7 % |
-| diff_blk | 3 | 82 | 27 | 28 | 1.2 % |
-| whole | 3 | 71 | 24 | 25 | 1.0 % |
-| psrr | 3 | 65 | 22 | 23 | 0.9 % |
-| noise | 3 | 63 | 21 | 22 | 0.9 % |
-| loopgain | 2 | 52 | 26 | 30 | 0.7 % |
-| iq | 2 | 39 | 20 | 24 | 0.5 % |
+| trim | 63 | 4572 | 73 | 107 | 60.1 % |
+| stab | 42 | 980 | 23 | 40 | 12.9 % |
+| step | 14 | 469 | 34 | 42 | 6.2 % |
+| startup | 24 | 417 | 17 | 22 | 5.5 % |
+| servo_blk | 61 | 334 | 5 | 10 | 4.4 % |
+| rangesw | 6 | 302 | 50 | 59 | 4.0 % |
+| rangeload | 3 | 113 | 38 | 42 | 1.5 % |
+| whole | 3 | 83 | 28 | 31 | 1.1 % |
+| diff_blk | 3 | 78 | 26 | 26 | 1.0 % |
+| noise | 3 | 68 | 23 | 24 | 0.9 % |
+| psrr | 3 | 68 | 23 | 24 | 0.9 % |
+| loopgain | 2 | 48 | 24 | 27 | 0.6 % |
+| iq | 2 | 35 | 18 | 20 | 0.5 % |
 | ota_blk | 3 | 28 | 9 | 10 | 0.4 % |
 | div_blk | 3 | 9 | 3 | 3 | 0.1 % |
-| all | 235 | 7102 | | | 100 % |
+| all | 235 | 7604 | | | 100 % |
 
 ## Running it
 
