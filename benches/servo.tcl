@@ -66,14 +66,19 @@ if {$saved != 1 || $printed != 1} {
     exit 1
 }
 # Run, and take the figures only from an operating point that holds still:
-# its transient must move pg's current by under 10 nA in 2 us. With the
-# sign-off's 1e12 ohm shunt a seed's operating point can fail (timestep too
-# small in ngspice's transient fallback), and with 1e15 ohm another seed's can
-# land off its equilibrium (pg drifting 210 nA), so the deck runs with the
-# first and then the second until one holds.
+# its transient must move pg's current by under 10 nA and Vout by under 0.1 mV
+# in 2 us. With the sign-off's 1e12 ohm shunt a seed's operating point can fail
+# (timestep too small in ngspice's transient fallback), and with 1e15 ohm
+# another seed's can land off its equilibrium (pg drifting 210 nA), so the deck
+# runs with the first and then the second until one holds. An operating point
+# off its equilibrium can move pg's current slowly: with a 20 pF servo
+# (attempt 6 on the servo's range in the design notes) one seed at 1 mA sat
+# at Vout 1.120 V, 1.14 uA at pg, and moved 7.8 nA and 1.4 mV in 2 us, while
+# a 200 us transient from it settles at 1.191 V and 0.07 uA; good points move
+# Vout by 0.01 mV or less.
 set deck [file join $env(SIGNOFF_DIR) servo.sp]
-set drift_limit_na 10
-proc held_op {deck circuit lines probes drift_limit_na shunt} {
+set drift_limits {pg_drift_na 10 vout_drift_mv 0.1}
+proc held_op {deck circuit lines probes drift_limits shunt} {
     global env
     set handle [open $deck w]
     puts $handle "$circuit\n.control\n[string map [list "\nop\n" "\n$shunt\nop\n"] "\n[join $lines \n]\n"].endc\n.end"
@@ -89,15 +94,12 @@ proc held_op {deck circuit lines probes drift_limit_na shunt} {
     foreach name {pg_net_ua vout_v pg_drift_na vout_drift_mv} {
         lappend figures $name [measure::figure $values $name]
     }
-    set drift [dict get $figures pg_drift_na]
-    if {abs($drift) > $drift_limit_na} {
-        error "the operating point does not hold: pg's current moves $drift nA in 2 us"
-    }
+    measure::held $figures $drift_limits
     return [list [measure::least_margin $triples] $figures]
 }
 if {[catch {
     measure::try_shunts servo {{} {option rshunt=1e15}} \
-        [list held_op $deck $circuit $lines $probes $drift_limit_na]
+        [list held_op $deck $circuit $lines $probes $drift_limits]
 } result]} {
     puts stderr "servo: $result"
     exit 1

@@ -475,6 +475,28 @@ test shunts-5 {an empty shunt entry, the sign-off's own, is tried like any other
     measure::try_shunts bench {{} 1e15} {shunt_attempt {{}}}
 } {op with }
 
+# the hold check of the servo bench
+test held-1 {figures within their limits hold} {
+    measure::held {pg_drift_na -9.5 vout_drift_mv 0.004} {pg_drift_na 10 vout_drift_mv 0.1}
+} {}
+
+test held-2 {a pg drift over its limit fails, either sign} -body {
+    list [catch {measure::held {pg_drift_na 20 vout_drift_mv 0} {pg_drift_na 10 vout_drift_mv 0.1}} a] $a \
+        [catch {measure::held {pg_drift_na -20 vout_drift_mv 0} {pg_drift_na 10 vout_drift_mv 0.1}} b] $b
+} -result {1 {the operating point does not hold: pg_drift_na is 20 (at most 10 in magnitude)} 1 {the operating point does not hold: pg_drift_na is -20 (at most 10 in magnitude)}}
+
+test held-3 {a slow point: pg within its limit, Vout moving 1.4 mV, fails} -body {
+    measure::held {pg_drift_na 7.83 vout_drift_mv -1.42} {pg_drift_na 10 vout_drift_mv 0.1}
+} -returnCodes error -result {the operating point does not hold: vout_drift_mv is -1.42 (at most 0.1 in magnitude)}
+
+test held-4 {a missing figure fails} -body {
+    measure::held {pg_drift_na 1} {pg_drift_na 10 vout_drift_mv 0.1}
+} -returnCodes error -result {no vout_drift_mv}
+
+test held-5 {a garbled figure fails} -body {
+    measure::held {pg_drift_na nan vout_drift_mv 0} {pg_drift_na 10 vout_drift_mv 0.1}
+} -returnCodes error -result {garbled pg_drift_na: nan}
+
 # the environment check of the command benches
 test env-1 {a missing variable exits 2 and names it} -body {
     set script [makeFile "source [file join $root benches lib measure.tcl]\nmeasure::require_env bench {PATH BOBLET_NOT_SET}\nputs ran" require.tcl]

@@ -566,6 +566,25 @@ $control
     return $text
 }
 
+# Check that an operating point holds: each figure named in LIMITS (name and
+# largest magnitude, in pairs) must be in FIGURES, a number, and within its
+# limit. The first that is missing, garbled or beyond its limit raises an error
+# that names it.
+proc measure::held {figures limits} {
+    foreach {name limit} $limits {
+        if {![dict exists $figures $name]} {
+            error "no $name"
+        }
+        set value [dict get $figures $name]
+        if {![measure::is_number $value]} {
+            error "garbled $name: $value"
+        }
+        if {abs($value) > $limit} {
+            error "the operating point does not hold: $name is $value (at most $limit in magnitude)"
+        }
+    }
+}
+
 # A PWL source text for a level that starts at INITIAL and moves to each
 # {time value} of EVENTS in turn, in EDGE seconds; events must be in time order
 # and at least EDGE apart

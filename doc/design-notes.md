@@ -444,7 +444,7 @@ what 20 seeds can tell apart, and the drawable size costs a tenth of the boost, 
 stays without XMbs. The cycle needs a servo that sees boblet_diff's own net current rather than
 a copy of its boost.
 
-**Servo at its lower rail under a new draw (open, five attempts not kept).** With the floor under
+**Servo at its lower rail under a new draw (open, six attempts not kept).** With the floor under
 gn drawn, the clean-clone CI run of 2026-12-26 draws every seed anew. Seed 7 then leaves sv at
 0.06 V, with XMsv off, at tt, full range, no load: boblet_diff leaves 0.67 uA net at pg, Vout
 sits at 1.159 V, and diff_balance_0ma reads 0.139 uA sigma (0.039 uA in the previous draw).
@@ -475,13 +475,52 @@ misses by twice the current it did. A wider servo range needs a precharge that f
 quiescent (or the push balance itself) and a rest level that a range switch keeps; the attempts
 above are not kept, and boblet_diff is unchanged. They agree with the seven attempts under "Servo
 cut off at -40 C, 3.6 V in the low range" below: widening the servo's range moves the precharge,
-start-up and settled rows, so the cure most likely narrows the mismatch spread itself. A sweep by
+start-up and settled rows, so narrowing the mismatch spread itself was looked at next. A sweep by
 hand of the servo_blk operating points (tt, full range, no load, 20 seeds, extracted core) with
 the mismatch of one group of devices turned off (mm_ok=0, which also redraws the others, so a
 change under about a point is noise) points at the push output mirror and the class-AB core:
 the servo share's sigma is 7.7 % of the push diode's current with all mismatch, 5.1 % with
 XMpd2/XMpu matched, 6.1 % with the core (MBN, MN, MBP, MP, MA1, MA2, XMtop) matched, 2.8 % with
 both, and 6.4 to 7.2 % with XMnd/XMnc, XMnd2/XMsk or XMpd/XMpc matched.
+
+That sweep redraws every seed with each group it turns off, so it cannot rank the devices. A
+deterministic one can: the nominal servo_blk at tt, full range, no load, on the schematic block
+with a 0.3 uA probe source from vin into pd2 so that the servo never reaches its rail (run by hand,
+one deck per device with 5 mV in series with its gate). Each device's slope times the kit's
+threshold sigma for its area (7 mV um for the HV NMOS, 4.5 mV um for the PMOS) predicts 0.149 uA
+sigma for the servo's need, against 0.144 uA from 40 seeds of the same deck (signoff sim, the rest
+of the core extracted), and the need's spread from the OTA and bias alone is 0.011 uA (boblet_diff
+with mm_ok=0 on every device). No group dominates: XMnd2 gives 0.084 uA, XMnc 0.060, XMnd 0.046,
+XMpd2 0.043, XMpd 0.041, XMpc 0.039, XMbn 0.039 and XMsk 0.036. Halving the spread needs four times
+the area of most mirrors, all of them on the fast path, so attempt 6 widened the servo's range
+instead, in both directions:
+
+| 6 | what changed, in four whole sign-off runs by hand (`signoff run -j 6 signoff/boblet.toml` on the working tree, core extracted) | what it fixed | what it broke |
+|---|---|---|---|
+| a | servo resistor halved (2 rhigh bars) and Cs doubled to 20 pF, the same time constant; a fixed 1/3 uA drawn off pd2 by pb copies in both ranges (one copy, three more switched in by fen in the low range), so the servo carries the need plus the offset; the precharge copy fed for it; reset switches 8 um wide for 20 pF | diff_balance 0.044 uA at 0 mA; vout_trim_mc 0.86 % worst, all 60 runs with a value; startup_overshoot 53.1 mV | release_settled_low 3.46 % (fast_hot), release_settled_low_cold 2.35 %, range_ready 162.0 mV (slow_cold), diff_balance_1ma 0.245 uA from one seed whose operating point lay off its equilibrium (see the note on servo_blk below) |
+| b | a with XMkc at 1.0x of the flag | release_settled_low_cold 1.43 % | the servo stalls while the flag is up: release_settled_low 3.05 % (slow_cold, Vout 37 mV high); pm_low and loop_minimum_phase_low without a value at tt, 10 pF, 2 mA, low range (Vout not settled 40 us after power-up) |
+| c | a with the offset on pbo, a pb copy of its own (pb swings 40 mV in a 2 mA release through XMtop), two low-range copies instead of three, a 12x hold on nb in the low range, XMkc at 0.8x | release rows 0.59 to 1.68 %, range_ready 130.6 mV | step_settled_low 3.10 % (slow_cold: the precharge, fed for 5/12 uA, sat 0.1 uA over the low range's rest); 4 of 60 trim runs without a value; pm_low without a value at slow_cold, 10 pF, 2 mA |
+| d | c with the precharge fed for 1/3 uA in the low range | diff_balance 0.043 uA; range_ready 138.9 mV; startup_overshoot 42.8 mV; step_settled_low 1.73 %; release_settled_low_cold 0.56 % | pm_low and loop_minimum_phase_low: no operating point at slow_cold, 10 pF, 2 mA, low range (NaN with the 1e15, 1e16 and 1e12 ohm shunts, and with 1e13, 1e14 or a lower gmin by hand); release_settled_low 2.0003 % (slow_cold); vout_trim_mc 2 of 60 runs stop (tt seed 19, timestep); diff_balance_20ma seed 8 holds at neither shunt |
+
+An operating-point scan of form a on the schematic block (nominal, 24 corner, supply, temperature
+and range points, by hand) puts the servo's rest at 0.55 to 0.87 uA in the full range and 0.41 to
+0.57 uA in the low range, 4.8 sigma above its lower rail at tt (40 seeds) and 0.7 uA under its
+top at slow_cold and 1.8 V, against 2.7 sigma and 0.26 uA in the committed circuit. The wider
+range closes the mismatch rows, but the low range's slow settling after a light-load release
+moves by 1 to 2 % of Vout with each redraw of the block (0.6 to 3.5 % at the same points over
+nine variants run by hand), and the last form loses an operating point that pm_low needs, so
+attempt 6 is not kept either, and boblet_diff is unchanged. Its offset and wider servo range are
+the likely cure once the low range's release settles with margin on its own.
+
+**Operating point off its equilibrium in servo_blk (closed).** With the 20 pF servo of attempt
+6, seed 8 at 1 mA read 1.14 uA at pg and Vout 1.120 V, while a 200 us transient from that point
+settles at 1.191 V and 0.07 uA. ngspice's op with the sign-off's shunt had found the right point,
+but the hold transient's own operating point found the other, so the deck fell back to the 1e15
+ohm shunt, whose op and transient agreed on the wrong point and moved pg only 7.8 nA in 2 us,
+under the 10 nA hold limit. The deck now starts both from Vout at 1.2 V (a nodeset), and an
+operating point also fails to hold when Vout moves more than 0.1 mV in the 2 us (good points move
+0.01 mV or less). On the committed circuit the three diff_balance figures are unchanged (0.139,
+0.166 and 0.229 uA, `signoff sim servo_blk` at tt by hand).
 
 **Loop gain at zero load with the OTA extracted.** With the extracted OTA the stab bench reads a
 loop gain that is not minimum-phase at zero load (phase +43 degrees at 100 Hz and +246 degrees at
