@@ -69,9 +69,9 @@ range falls.
 
 ## Results
 
-The figures below come from the last CI run, `make test` on a clean clone of commit b3054b9
-(2026-12-26, SIGNOFF OPEN; the runs of ce56e73, b57053b, 6e5d5c0 and f701f7d, the same circuit,
-gave the same figures), with
+The figures below come from the last CI run, `make test` on a clean clone of commit 64beb51
+(2026-12-26, SIGNOFF OPEN; the runs of b3054b9, ce56e73, b57053b, 6e5d5c0 and f701f7d, the same
+circuit, gave the same figures), with
 boblet_bias, boblet_ota and boblet_diff simulated from their extracted layouts (fingers joined)
 and boblet_pass, boblet_div and boblet_ctrl from their schematics. Every missed row is in
 signoff/pending with its figure.
@@ -140,31 +140,32 @@ schematic, the crossings with bias, OTA and boblet_diff extracted).
 
 ## Sign-off time
 
-The last CI run took 1459 s wall on 8 cores and 8070 CPU-seconds (8015 s user, 55 s system), or
-135 CPU-minutes against the 150 that a 2-core CI machine allows; the run of ce56e73 before it, on
-the same circuit, took 126 CPU-minutes, the difference lying mostly in trim (4572 against 4078 s). The Makefile runs at most six
-simulations at once (SIGNOFF_JOBS): with eight at once the run of 6e5d5c0 took 155 CPU-minutes,
-while a trim run costs 57 to 60 CPU-seconds alone or six at once on this machine. Each bench's
-share of the models configuration, from `make times` in that run:
+The last CI run took 805 s wall on 8 cores for `make test` and 4325 CPU-seconds (4272 s user,
+54 s system), or 72 CPU-minutes against the 150 that a 2-core CI machine allows; the runs of
+b3054b9 and ce56e73 before it, on the same circuit, took 135 and 126 CPU-minutes, the difference
+lying mostly in trim (2447 s against 4572 and 4078 s), whose decks did not change. The Makefile
+runs at most six simulations at once (SIGNOFF_JOBS): with eight at once the run of 6e5d5c0 took
+155 CPU-minutes, while a trim run then cost 57 to 60 CPU-seconds alone or six at once on this
+machine. Each bench's share of the models configuration, from `make times` in that run:
 
 | bench | runs | seconds | mean a run | longest run | share |
 |---|---|---|---|---|---|
-| trim | 63 | 4572 | 73 | 107 | 60.1 % |
-| stab | 42 | 980 | 23 | 40 | 12.9 % |
-| step | 14 | 469 | 34 | 42 | 6.2 % |
-| startup | 24 | 417 | 17 | 22 | 5.5 % |
-| servo_blk | 61 | 334 | 5 | 10 | 4.4 % |
-| rangesw | 6 | 302 | 50 | 59 | 4.0 % |
-| rangeload | 3 | 113 | 38 | 42 | 1.5 % |
-| whole | 3 | 83 | 28 | 31 | 1.1 % |
-| diff_blk | 3 | 78 | 26 | 26 | 1.0 % |
-| noise | 3 | 68 | 23 | 24 | 0.9 % |
-| psrr | 3 | 68 | 23 | 24 | 0.9 % |
-| loopgain | 2 | 48 | 24 | 27 | 0.6 % |
-| iq | 2 | 35 | 18 | 20 | 0.5 % |
-| ota_blk | 3 | 28 | 9 | 10 | 0.4 % |
-| div_blk | 3 | 9 | 3 | 3 | 0.1 % |
-| all | 235 | 7604 | | | 100 % |
+| trim | 63 | 2447 | 39 | 59 | 60.3 % |
+| stab | 42 | 479 | 11 | 17 | 11.8 % |
+| step | 14 | 286 | 20 | 26 | 7.0 % |
+| startup | 24 | 223 | 9 | 13 | 5.5 % |
+| servo_blk | 61 | 188 | 3 | 6 | 4.6 % |
+| rangesw | 6 | 154 | 26 | 31 | 3.8 % |
+| rangeload | 3 | 60 | 20 | 22 | 1.5 % |
+| diff_blk | 3 | 43 | 14 | 15 | 1.1 % |
+| whole | 3 | 40 | 13 | 15 | 1.0 % |
+| noise | 3 | 33 | 11 | 12 | 0.8 % |
+| psrr | 3 | 32 | 11 | 11 | 0.8 % |
+| loopgain | 2 | 30 | 15 | 17 | 0.7 % |
+| iq | 2 | 22 | 11 | 13 | 0.5 % |
+| ota_blk | 3 | 15 | 5 | 5 | 0.4 % |
+| div_blk | 3 | 6 | 2 | 2 | 0.1 % |
+| all | 235 | 4058 | | | 100 % |
 
 ## Running it
 
