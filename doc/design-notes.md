@@ -507,8 +507,9 @@ and range points, by hand) puts the servo's rest at 0.55 to 0.87 uA in the full 
 0.57 uA in the low range, 4.8 sigma above its lower rail at tt (40 seeds) and 0.7 uA under its
 top at slow_cold and 1.8 V, against 2.7 sigma and 0.26 uA in the committed circuit. The wider
 range closes the mismatch rows, but the low range's slow settling after a light-load release
-moves by 1 to 2 % of Vout with each redraw of the block (0.6 to 3.5 % at the same points over
-nine variants run by hand), and the last form loses an operating point that pm_low needs, so
+moves by 1 to 2 % of Vout with each redraw of the block (0.2 to 6.4 % at the same release points
+over some twenty variants run by hand with `signoff sim step`, and one that scaled the offset with
+the range cycled, 16 % at -40 C), and the last form loses an operating point that pm_low needs, so
 attempt 6 is not kept either, and boblet_diff is unchanged. Its offset and wider servo range are
 the likely cure once the low range's release settles with margin on its own.
 
