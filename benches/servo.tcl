@@ -70,12 +70,10 @@ if {$saved != 1 || $printed != 1} {
 # in 2 us. With the sign-off's 1e12 ohm shunt a seed's operating point can fail
 # (timestep too small in ngspice's transient fallback), and with 1e15 ohm
 # another seed's can land off its equilibrium (pg drifting 210 nA), so the deck
-# runs with the first and then the second until one holds. An operating point
-# off its equilibrium can move pg's current slowly: with a 20 pF servo
-# (attempt 6 on the servo's range in the design notes) one seed at 1 mA sat
-# at Vout 1.120 V, 1.14 uA at pg, and moved 7.8 nA and 1.4 mV in 2 us, while
-# a 200 us transient from it settles at 1.191 V and 0.07 uA; good points move
-# Vout by 0.01 mV or less.
+# runs with the first and then the second until one holds. Vout's limit
+# catches a point off its equilibrium that moves pg's current only slowly
+# (design notes, operating point off its equilibrium in servo_blk); good points
+# move Vout by 0.01 mV or less.
 set deck [file join $env(SIGNOFF_DIR) servo.sp]
 set drift_limits {pg_drift_na 10 vout_drift_mv 0.1}
 proc held_op {deck circuit lines probes drift_limits shunt} {

@@ -40,10 +40,8 @@ cload vout 0 100p
 iload vout 0 {iload}
 
 * Both the op and the hold transient's own operating point start from Vout at
-* its target. Without this, with a 20 pF servo (attempt 6 on the servo's
-* range in the design notes), the transient of one seed at 1 mA found a
-* second point (Vout 1.118 V, 1.13 uA at pg) off the one the op had found
-* (1.191 V, 0.07 uA), which a 200 us transient from it reaches.
+* its target, so that the two find the same point (design notes, operating
+* point off its equilibrium in servo_blk).
 .nodeset v(vout)=1.2
 
 .control
