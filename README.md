@@ -69,8 +69,8 @@ range falls.
 
 ## Results
 
-The figures below come from the last CI run, `make test` on a clean clone of commit ceee16e
-(2026-12-26, SIGNOFF OPEN; the runs of 64beb51, b3054b9, ce56e73, b57053b, 6e5d5c0 and f701f7d,
+The figures below come from the last CI run, `make test` on a clean clone of commit ead2d64
+(2026-12-26, SIGNOFF OPEN; the runs of ceee16e, 64beb51, b3054b9, ce56e73, b57053b, 6e5d5c0 and f701f7d,
 the same circuit, gave the same figures), with
 boblet_bias, boblet_ota and boblet_diff simulated from their extracted layouts (fingers joined)
 and boblet_pass, boblet_div and boblet_ctrl from their schematics. Every missed row is in
@@ -140,33 +140,33 @@ schematic, the crossings with bias, OTA and boblet_diff extracted).
 
 ## Sign-off time
 
-The last CI run took 771 s wall on 8 cores for `make test` and 4159 CPU-seconds (4108 s user,
-51 s system), or 69 CPU-minutes against the 150 that a 2-core CI machine allows; the run of
-64beb51 before it took 72 CPU-minutes, and those of b3054b9 and ce56e73, on the same circuit, 135
-and 126, the difference lying mostly in trim (2366 s against 4572 and 4078 s), whose decks did
-not change. The Makefile runs at most six simulations at once (SIGNOFF_JOBS): with eight at once
-the run of 6e5d5c0 took 155 CPU-minutes, while a trim run then cost 57 to 60 CPU-seconds alone or
-six at once on this machine. Each bench's share of the models configuration, from `make times` in
-that run:
+The last CI run took 736 s wall on 8 cores for `make test` and 3987 CPU-seconds (3938 s user,
+49 s system), or 66 CPU-minutes against the 150 that a 2-core CI machine allows; the runs of
+ceee16e and 64beb51 before it took 69 and 72 CPU-minutes, and those of b3054b9 and ce56e73, on the
+same circuit, 135 and 126, the difference lying mostly in trim (2249 s against 4572 and 4078
+s), whose decks did not change. The Makefile runs at most six simulations at once (SIGNOFF_JOBS):
+with eight at once the run of 6e5d5c0 took 155 CPU-minutes, while a trim run then cost 57 to 60
+CPU-seconds alone or six at once on this machine. Each bench's share of the models configuration,
+from `make times` in that run:
 
 | bench | runs | seconds | mean a run | longest run | share |
 |---|---|---|---|---|---|
-| trim | 63 | 2366 | 38 | 52 | 60.9 % |
-| stab | 42 | 449 | 11 | 16 | 11.6 % |
-| step | 14 | 247 | 18 | 23 | 6.4 % |
-| servo_blk | 61 | 202 | 3 | 6 | 5.2 % |
-| startup | 24 | 202 | 8 | 12 | 5.2 % |
-| rangesw | 6 | 141 | 24 | 27 | 3.6 % |
-| rangeload | 3 | 55 | 18 | 20 | 1.4 % |
-| whole | 3 | 44 | 15 | 15 | 1.1 % |
-| diff_blk | 3 | 43 | 14 | 15 | 1.1 % |
-| psrr | 3 | 34 | 11 | 12 | 0.9 % |
-| noise | 3 | 33 | 11 | 11 | 0.8 % |
-| loopgain | 2 | 29 | 14 | 17 | 0.7 % |
-| iq | 2 | 17 | 8 | 9 | 0.4 % |
-| ota_blk | 3 | 17 | 6 | 6 | 0.4 % |
+| trim | 63 | 2249 | 36 | 49 | 60.5 % |
+| stab | 42 | 448 | 11 | 17 | 12.1 % |
+| step | 14 | 234 | 17 | 23 | 6.3 % |
+| startup | 24 | 192 | 8 | 11 | 5.2 % |
+| servo_blk | 61 | 187 | 3 | 6 | 5.0 % |
+| rangesw | 6 | 139 | 23 | 30 | 3.7 % |
+| rangeload | 3 | 57 | 19 | 20 | 1.5 % |
+| diff_blk | 3 | 42 | 14 | 14 | 1.1 % |
+| whole | 3 | 38 | 13 | 13 | 1.0 % |
+| noise | 3 | 32 | 11 | 12 | 0.9 % |
+| psrr | 3 | 32 | 11 | 11 | 0.9 % |
+| loopgain | 2 | 25 | 12 | 13 | 0.7 % |
+| iq | 2 | 18 | 9 | 11 | 0.5 % |
+| ota_blk | 3 | 15 | 5 | 5 | 0.4 % |
 | div_blk | 3 | 7 | 2 | 3 | 0.2 % |
-| all | 235 | 3886 | | | 100 % |
+| all | 235 | 3715 | | | 100 % |
 
 ## Running it
 
