@@ -63,35 +63,52 @@ XMpd2 pd2 pd2 vin vin sg13_hv_pmos w=2u l=1u ng=1
 XMpu pg pd2 vin vin sg13_hv_pmos w=12u l=1u ng=6
 
 * servo on the push quiescent
-* The OTA's replicas meet on sv, whose 10 pF and their output resistance
-* make the integrator. XMsv adds its 1/3 uA to the push diode, and the
-* 1.1 Mohm of rhigh under it holds its transconductance near 0.6 uS. The DC
-* gain is 35 at 1 mA; it falls to 8 at 20 mA, where the OTA's tracking tail
-* raises the replicas' current.
+* The OTA's replicas meet on sv, whose 20 pF and their output resistance
+* make the integrator. XMsv adds its current to the push diode over 0.55
+* Mohm of rhigh, which holds its transconductance near 1.5 uS and sets its
+* range above its rest at 1.8 V, where sv tops out near 1.76 V at ss and
+* -40 C. The DC gain falls at 20 mA, where the OTA's tracking tail raises
+* the replicas' current.
 XMsv pd2 sv ssv vss sg13_hv_nmos w=2u l=1u ng=1
 XRs1 ssv rs1 vss rhigh w=0.5u l=92.5u b=0
-XRs2 rs1 rs2 vss rhigh w=0.5u l=92.5u b=0
-XRs3 rs2 rs3 vss rhigh w=0.5u l=92.5u b=0
-XRs4 rs3 vss vss rhigh w=0.5u l=92.5u b=0
+XRs2 rs1 vss vss rhigh w=0.5u l=92.5u b=0
 XCs1 sv vss cap_cmim w=58u l=58u
 XCs2 sv vss cap_cmim w=58u l=58u
+XCs3 sv vss cap_cmim w=58u l=58u
+XCs4 sv vss cap_cmim w=58u l=58u
+
+* servo offset, a fraction of the block's bias
+* XMnc leaves the servo about a quarter of the push diode's current, and the
+* mirrors' mismatch moves that need by about 9 % of it sigma, so the servo's
+* range below its rest would be only 2 to 3 sigma. XMof feeds pd2 a sixth of
+* ibd from vin past the diode (1/3 uA full, 1/12 uA low), which the servo
+* then carries too, so it rests about twice as far above its lower rail.
+* Its diode pbo is fed apart from pb, since XMtop's gate moves pb some 40 mV
+* on a load edge.
+XMno pbo ibd vss vss sg13_hv_nmos w=1u l=2u ng=1
+XMpo pbo pbo vin vin sg13_hv_pmos w=1u l=1u ng=1
+XMof pd2 pbo vin vin sg13_hv_pmos w=1u l=1u ng=1
 
 * servo reset
 * While pu is low and for about 10 us after it rises, the replicas are cut
-* off sv and sv is held at the level of a 12x copy of XMsv and its resistor,
-* fed 4 uA only then, so 10 pF charges within a microsecond.
+* off sv and sv is held at the level of a 24x copy of XMsv and its resistor,
+* fed only then with 24x the servo's rest current, offset included: 16 uA
+* charge 20 pF within a microsecond in the full range, 4 uA in the low. The
+* feed hangs on pbo: on pb its 48 gates would slow XMtop's gate, at a cost
+* of 6 degrees of pm_full at fast_hot.
 XMsa srv rel sv vss sg13_hv_nmos w=1u l=0.6u ng=1
 XMsb srv relb sv vin sg13_hv_pmos w=1u l=0.5u ng=1
-XMra sv relb vpre vss sg13_hv_nmos w=2u l=0.6u ng=1
-XMrb sv rel vpre vin sg13_hv_pmos w=2u l=0.5u ng=1
-XMpre1 pre1 pb vin vin sg13_hv_pmos w=12u l=1u ng=12
-XMpre2 vpre preg pre1 vin sg13_hv_pmos w=2u l=0.5u ng=1
-XMpre vpre vpre spre vss sg13_hv_nmos w=24u l=1u ng=12
-XRp1 spre vss vss rhigh w=5.56u l=370u b=0
+XMra sv relb vpre vss sg13_hv_nmos w=8u l=0.6u ng=4
+XMrb sv rel vpre vin sg13_hv_pmos w=8u l=0.5u ng=4
+XMpre1 pre1 pbo vin vin sg13_hv_pmos w=48u l=1u ng=48
+XMpre2 vpre preg pre1 vin sg13_hv_pmos w=4u l=0.5u ng=2
+XMpre vpre vpre spre vss sg13_hv_nmos w=48u l=1u ng=24
+XRp1 spre vss vss rhigh w=5.56u l=92.5u b=0
 
 * precharge switch opened over about 0.5 us
-* Opened at once, it let pre1 jump to vin, and XMpre1's gate charge lifted pb
-* by 33 mV, so Vout fell 22 mV at 10 pF as the servo was released.
+* Opened at once, it let pre1 jump to vin, and XMpre1's gate charge lifted
+* its bias line by 33 mV, so Vout fell 22 mV at 10 pF as the servo was
+* released.
 XRg1 rel rg1 vss rhigh w=0.5u l=92.5u b=0
 XRg2 rg1 rg2 vss rhigh w=0.5u l=92.5u b=0
 XRg3 rg2 rg3 vss rhigh w=0.5u l=92.5u b=0
