@@ -38,7 +38,9 @@ set drift_limit_pct 0.05
 # settling decks pass the Schmitt triggers of enable and range, where the
 # timestep often collapses ("trouble with node vref"), so they run at the
 # sign-off's reltol 1e-4 with steps of up to 1 us, first with trap, then with
-# gear where trap collapses, and last with gear and steps of up to 0.1 us.
+# gear where trap collapses, then with gear and steps of up to 0.1 us, and
+# last with gear and steps of up to 20 ns, which got through a switch to the
+# low range where all three others collapsed (tt seed 1, 30 s).
 # Trap gives gear's levels to 1 uV (tt and slow_cold) in three quarters of
 # gear's time, and gear collapses at fast_hot's enable edge. Trap at 1e-3
 # takes 60 % of the time where it gets through, but it collapsed on 6 of 14
@@ -188,7 +190,7 @@ set drifts {}
 proc settle {} {
     global full_at low_at edge folder states
     puts "trim: settling at 27 C, 3.3 V, 1 mA and code 0, full range for [expr {$full_at*1e6}] us, then low range for [expr {$low_at*1e6}] us"
-    set tries {{trap 1e-4 1u} {gear 1e-4 1u} {gear 1e-4 0.1u}}
+    set tries {{trap 1e-4 1u} {gear 1e-4 1u} {gear 1e-4 0.1u} {gear 1e-4 20n}}
     set code {"dc 0" "dc 0" "dc 0" "dc 0"}
     set steps [list \
         start [circuit 3.3 [measure::pwl 0 {{1e-6 1}} $edge] "dc 1" "dc 1m" $code] $full_at 1 "full range" \

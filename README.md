@@ -19,7 +19,8 @@ is raised. The flag follows the OTA's output current and lags a fast output by a
 nanoseconds, so after a release with 10 pF the boost still fires on the dip that follows, and a
 few times more while the output rings, for up to a few microseconds. In the low range a floor under
 the gate of the common gate's NMOS side keeps those pulses from building into a cycle in the nominal
-circuit; one of 80 mismatch runs of that release still cycles (signoff/pending).
+circuit; two of 20 mismatch seeds (3 of 80 runs) of that release still cycle at -40 C
+(signoff/pending).
 
 Every block is a hand-written SPICE subcircuit of sg13_hv devices, rppd resistors and cap_cmim
 capacitors, with estimated wire loads (cparasitic) on the long nets. The divider netlist is typed
@@ -46,7 +47,7 @@ out by a short script (ip/gen_div.tcl) beside it.
 | boblet_ldo | ip/boblet_ldo.spice | top level: wires the six blocks, nothing else |
 | boblet_bias | ip/boblet_bias.spice | cascoded NMOS tree from the 1 uA reference: vbp for the OTA tail, ibd for the differentiator; branches scaled by the range |
 | boblet_ota | ip/boblet_ota.spice | PMOS-input symmetric OTA, B = 1, fixed 4 / 1 uA tail; a boost pair on the same tail drives dead-zone current comparators and mirrors that sink or source about 20 uA (low range) into pg on an input error above about 60 mV; a level flag (high) to boblet_diff while it sources 1.375x what it sinks |
-| boblet_diff | ip/boblet_diff.spice | Cf (2.28 pF full, 1.50 pF low) into a regulated class-AB common gate; sink through 1:1 PMOS and 1:6 NMOS mirrors, push through NMOS and 1:6 PMOS mirrors, 1.3 uA input quiescent; servo on the push quiescent from the OTA's replicas (srv), held in reset about 10 us after pu; sink-only boost, held off until the servo is released and while the OTA's level flag conducts; in the low range, a follower that stops the common gate's NMOS gate 0.3 to 0.5 V under its rest level; edge detector and full-range rise boost |
+| boblet_diff | ip/boblet_diff.spice | Cf (2.28 pF full, 1.50 pF low) into a regulated class-AB common gate; sink through 1:1 PMOS and 1:6 NMOS mirrors, push through NMOS and 1:6 PMOS mirrors, 1.3 uA input quiescent; servo on the push quiescent from the OTA's replicas (srv), carrying an offset of a sixth of ibd into the push diode so that mismatch leaves it inside its range, held in reset about 10 us after pu; sink-only boost, held off until the servo is released and while the OTA's level flag conducts; in the low range, a follower that stops the common gate's NMOS gate 0.3 to 0.5 V under its rest level; edge detector and full-range rise boost |
 | boblet_pass | ip/boblet_pass.spice | ten 300 um x 0.5 um PMOS segments, nine behind PMOS source switches; 7 pF Miller cmim from pg to the drains; pg pull-up |
 | boblet_div | ip/boblet_div.spice | 2046-unit rppd string, 16 taps, NMOS mux tree (offset binary), compensating capacitors at fb, 30 uA bleed leg |
 | boblet_ctrl | ip/boblet_ctrl.spice | Schmitt inputs, soft start of the reference (tau 2.2 us), pull-up release timer, range sequence with 2 us ramps of the source switches |
@@ -82,49 +83,49 @@ worst-case passives) and fast_hot (ff, 3.6 V, 85 C, best-case passives).
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| function_tt, function | at most 2.0 % | 0.27 / 1.30 % | tt / slow_cold | met |
+| function_tt, function | at most 2.0 % | 0.25 / 0.80 % | tt / slow_cold | met |
 | vout_trim | at most 2.0 % | 0.62 % | fast_hot | met |
-| vout_trim_mc | at most 2.0 % | 7.12 %; 2 of 60 runs no value | fast_hot seed 2, -40 C, low range, 2 mA, 3.6 V | missed |
+| vout_trim_mc | at most 2.0 % | 0.85 % | tt seed 16 | met |
 | vout_untrimmed (stretch) | reported | -1.03 to +0.15 % over the 58 runs that gave a value | | printed |
-| pm_full | at least 45 deg | 63.3 deg | fast_hot, 10 pF, 200 uA | met |
-| pm_low | at least 45 deg | 68.5 deg | fast_hot, 10 pF, 200 uA | met |
-| loop_minimum_phase_full / _low (own) | within 10 deg of 0 at 1 Hz | -0.94 / -2.44 deg | tt, 100 pF | met |
-| undershoot_full / overshoot_full | at most 150 mV | 178.2 / 143.7 mV | slow_cold / fast_hot | missed / met |
-| undershoot_low / overshoot_low | at most 150 mV | 213.4 / 354.8 mV | slow_cold / fast_hot | missed |
-| release_settled_full / _low (own) | at most 2 % | 0.90 / 1.64 % | slow_cold, 10 pF | met |
-| release_settled_low_cold (own) | at most 2 % | 0.83 % | fast_hot at -40 C, 10 pF, no load | met |
-| iq_full / iq_low | at most 120 / 20 uA | 69.0 / 15.0 uA | tt | met |
-| loop_gain_dc | at least 40 dB | 88.3 dB | slow_cold, 1.8 V, 20 mA | met |
-| ota_saturation / pass_saturation | at least 0 mV | 131 / 262 mV | slow_cold, 1.8 V, 20 mA | met |
+| pm_full | at least 45 deg | 64.9 deg | fast_hot, 10 pF, 200 uA | met |
+| pm_low | at least 45 deg | 67.9 deg | fast_hot, 10 pF, 200 uA | met |
+| loop_minimum_phase_full / _low (own) | within 10 deg of 0 at 1 Hz | -1.11 / -2.92 deg | tt, 100 pF | met |
+| undershoot_full / overshoot_full | at most 150 mV | 179.9 / 145.2 mV | slow_cold / fast_hot | missed / met |
+| undershoot_low / overshoot_low | at most 150 mV | 222.4 / 371.1 mV | slow_cold / fast_hot | missed |
+| release_settled_full / _low (own) | at most 2 % | 1.06 / 1.54 % | slow_cold / fast_hot, 10 pF | met |
+| release_settled_low_cold (own) | at most 2 % | 0.91 % | fast_hot at -40 C, 10 pF, no load | met |
+| iq_full / iq_low | at most 120 / 20 uA | 69.8 / 15.2 uA | tt | met |
+| loop_gain_dc | at least 40 dB | 94.9 dB | slow_cold, 1.8 V, 20 mA | met |
+| ota_saturation / pass_saturation | at least 0 mV | 131 / 261 mV | slow_cold, 1.8 V, 20 mA | met |
 | ota_saturation_noload (own) | at least 0 mV | 220 mV | fast_hot, no load | met |
-| startup_full / startup_low | at most 20 us | 32.9 / 32.9 us | slow_cold | missed |
-| startup_overshoot (own) | at most 60 mV | 53.9 mV | fast_hot, 10 pF, low range | met |
-| range_switch | at most 40 mV | 286 mV | fast_hot, 100 pF, return to the full range 20 us after leaving it | missed |
-| range_ready (own) | at most 150 mV | 146.5 mV | slow_cold | met |
-| fast_path_sign / fast_path_sink (own) | at most -10 mV / at least 50 uA | -224 mV / 63.1 uA | slow_cold | met |
+| startup_full / startup_low | at most 20 us | 31.9 / 32.0 us | slow_cold | missed |
+| startup_overshoot (own) | at most 60 mV | 49.1 mV | fast_hot, 10 pF, low range | met |
+| range_switch | at most 40 mV | 264 mV | fast_hot, 100 pF, return to the full range 20 us after leaving it | missed |
+| range_ready (own) | at most 150 mV | 94.6 mV | slow_cold | met |
+| fast_path_sign / fast_path_sink (own) | at most -10 mV / at least 50 uA | -222 mV / 62.2 uA | slow_cold | met |
 | ota_slew_fall / ota_slew_rise (own) | at least 1 V/us | 1.41 / 1.48 V/us | slow_cold | met |
-| diff_balance_0ma / 1ma / 20ma (own) | sigma at most 0.12 / 0.19 / 0.68 uA | 0.139 / 0.166 / 0.229 uA | tt | missed / met / met |
+| diff_balance_0ma / 1ma / 20ma (own) | sigma at most 0.12 / 0.19 / 0.68 uA | 0.044 / 0.044 / 0.044 uA | tt | met |
 | diff_saturation_noload (own) | at least 0 mV | 133 mV | fast_hot | met |
-| settled-Vout rows (own) | at most 2 % | 0.95 % | step, full range, slow_cold | met |
+| settled-Vout rows (own) | at most 2 % | 0.98 % | step, low range, fast_hot | met |
 | trim_step_min / trim_step_max (own) | 0.9 to 1.1 % a code | 0.94 / 1.07 % | div_blk | met |
-| psrr_1k (stretch) | at least 40 dB | 44.7 dB | slow_cold | met, printed |
-| noise (stretch) | at most 80 uVrms | 287 uVrms | fast_hot | missed, printed |
+| psrr_1k (stretch) | at least 40 dB | 43.7 dB | slow_cold | met, printed |
+| noise (stretch) | at most 80 uVrms | 302 uVrms | fast_hot | missed, printed |
 | bias_mirror_error (boblet_bias) | at most 5 % | 4.07 % | fast_hot | met |
 
 The overshoot_full figure is met at these corners but fails at 1.8 V and 85 C in the full range
-with 100 pF, at typical, slow and fast transistors (160.8, 165.7 and 156.2 mV with the tt,
-slow_cold and fast_hot passives, `signoff sim step` on this circuit outside CI). There the OTA
+with 100 pF, at typical, slow and fast transistors (162.4, 167.0 and 157.8 mV with the tt,
+slow_cold and fast_hot passives, `signoff sim step` on this circuit outside CI, core extracted). There the OTA
 pulls pg up too slowly, so Vout rises through the whole 1 us release. The range_switch figure
 comes from a return to the full range 20 us after leaving it, before Vout has settled in the low
 range. A switch up from a settled low range moves Vout further.
 
-Two mismatch seeds fail far from the rest. Seed 2 reads Vout 5.9 to 7.1 % low at -40 C (low
-range, 2 mA) at every corner, and seed 7 leaves the current amplifier's servo at its lower rail at
-tt with no load (sv 0.06 V, Vout 1.159 V), which sets the diff_balance_0ma figure. Each circuit
+Over the 60 trim runs (20 seeds at each corner) every trimmed Vout lies within 0.85 %, and over
+the 60 diff_balance runs the current amplifier leaves -0.149 to +0.020 uA net in pg. Each circuit
 change draws the seeds anew on the extracted netlist, whose devices are renumbered.
 
-Some figures keep little margin: range_ready (3.5 mV at slow_cold), and undershoot_low, which is
-missed at slow_cold, at tt (1.0 mV) and fast_hot (2.0 mV).
+Some figures keep little margin: overshoot_full (4.8 mV at fast_hot), startup_overshoot (10.9 mV
+at fast_hot, 10 pF, low range) and release_settled_low (0.46 % at fast_hot); undershoot_low is
+missed at every corner, at tt and fast_hot by 5.9 and 3.9 mV.
 
 The three drawn blocks pass DRC, LVS and their own rows in their kind-analog configurations
 (signoff/boblet_bias.toml, boblet_ota.toml and boblet_diff.toml, each SIGNOFF PASS in the last
