@@ -70,12 +70,11 @@ range falls.
 
 ## Results
 
-The figures below come from the last CI run, `make test` on a clean clone of commit ead2d64
-(2026-12-26, SIGNOFF OPEN; the runs of ceee16e, 64beb51, b3054b9, ce56e73, b57053b, 6e5d5c0 and f701f7d,
-the same circuit, gave the same figures), with
-boblet_bias, boblet_ota and boblet_diff simulated from their extracted layouts (fingers joined)
-and boblet_pass, boblet_div and boblet_ctrl from their schematics. Every missed row is in
-signoff/pending with its figure.
+The figures below come from the last CI run, `make test` on a clean clone of commit 05d852b
+(2026-12-26, SIGNOFF OPEN; the run of 838ec42, the same circuit, gave the same figures but for one
+trim run without a value), with boblet_bias, boblet_ota and boblet_diff simulated from their
+extracted layouts (fingers joined) and boblet_pass, boblet_div and boblet_ctrl from their
+schematics. Every missed row is in signoff/pending with its figure.
 
 Each worst value is taken over the three sign-off corners and over the conditions of its row.
 The corners are tt (typical transistors and passives, 3.3 V, 27 C), slow_cold (ss, 1.8 V, -40 C,
@@ -86,7 +85,7 @@ worst-case passives) and fast_hot (ff, 3.6 V, 85 C, best-case passives).
 | function_tt, function | at most 2.0 % | 0.25 / 0.80 % | tt / slow_cold | met |
 | vout_trim | at most 2.0 % | 0.62 % | fast_hot | met |
 | vout_trim_mc | at most 2.0 % | 0.85 % | tt seed 16 | met |
-| vout_untrimmed (stretch) | reported | -1.03 to +0.15 % over the 58 runs that gave a value | | printed |
+| vout_untrimmed (stretch) | reported | -1.01 to +0.20 % over the 60 runs | | printed |
 | pm_full | at least 45 deg | 64.9 deg | fast_hot, 10 pF, 200 uA | met |
 | pm_low | at least 45 deg | 67.9 deg | fast_hot, 10 pF, 200 uA | met |
 | loop_minimum_phase_full / _low (own) | within 10 deg of 0 at 1 Hz | -1.11 / -2.92 deg | tt, 100 pF | met |
@@ -141,33 +140,33 @@ schematic, the crossings with bias, OTA and boblet_diff extracted).
 
 ## Sign-off time
 
-The last CI run took 736 s wall on 8 cores for `make test` and 3987 CPU-seconds (3938 s user,
-49 s system), or 66 CPU-minutes against the 150 that a 2-core CI machine allows; the runs of
-ceee16e and 64beb51 before it took 69 and 72 CPU-minutes, and those of b3054b9 and ce56e73, on the
-same circuit, 135 and 126, the difference lying mostly in trim (2249 s against 4572 and 4078
-s), whose decks did not change. The Makefile runs at most six simulations at once (SIGNOFF_JOBS):
-with eight at once the run of 6e5d5c0 took 155 CPU-minutes, while a trim run then cost 57 to 60
-CPU-seconds alone or six at once on this machine. Each bench's share of the models configuration,
-from `make times` in that run:
+The last CI run took 1061 s wall on 8 cores for `make test` and 5841 CPU-seconds (5779 s user, 62 s
+system), or 97 CPU-minutes against the 150 that a 2-core CI machine allows; the run of 838ec42
+before it, on the same circuit with three tries in the trim bench's settling decks, took 96. The
+runs of the circuit before the servo offset took 66 to 72 CPU-minutes: trim's mean run rose from 36
+to 55 s and stab's from 11 to 15 s with this circuit, a cause not traced further. The Makefile runs
+at most six simulations at once (SIGNOFF_JOBS): with eight at once the run of 6e5d5c0 took 155
+CPU-minutes, while a trim run then cost 57 to 60 CPU-seconds alone or six at once on this machine.
+Each bench's share of the models configuration, from `make times` in that run:
 
 | bench | runs | seconds | mean a run | longest run | share |
 |---|---|---|---|---|---|
-| trim | 63 | 2249 | 36 | 49 | 60.5 % |
-| stab | 42 | 448 | 11 | 17 | 12.1 % |
-| step | 14 | 234 | 17 | 23 | 6.3 % |
-| startup | 24 | 192 | 8 | 11 | 5.2 % |
-| servo_blk | 61 | 187 | 3 | 6 | 5.0 % |
-| rangesw | 6 | 139 | 23 | 30 | 3.7 % |
-| rangeload | 3 | 57 | 19 | 20 | 1.5 % |
-| diff_blk | 3 | 42 | 14 | 14 | 1.1 % |
-| whole | 3 | 38 | 13 | 13 | 1.0 % |
-| noise | 3 | 32 | 11 | 12 | 0.9 % |
-| psrr | 3 | 32 | 11 | 11 | 0.9 % |
-| loopgain | 2 | 25 | 12 | 13 | 0.7 % |
-| iq | 2 | 18 | 9 | 11 | 0.5 % |
-| ota_blk | 3 | 15 | 5 | 5 | 0.4 % |
-| div_blk | 3 | 7 | 2 | 3 | 0.2 % |
-| all | 235 | 3715 | | | 100 % |
+| trim | 63 | 3435 | 55 | 88 | 62.6 % |
+| stab | 42 | 615 | 15 | 20 | 11.2 % |
+| step | 14 | 302 | 22 | 28 | 5.5 % |
+| startup | 24 | 288 | 12 | 19 | 5.2 % |
+| rangesw | 6 | 255 | 42 | 52 | 4.6 % |
+| servo_blk | 61 | 223 | 4 | 6 | 4.1 % |
+| rangeload | 3 | 75 | 25 | 27 | 1.4 % |
+| diff_blk | 3 | 63 | 21 | 23 | 1.1 % |
+| whole | 3 | 49 | 16 | 19 | 0.9 % |
+| psrr | 3 | 45 | 15 | 16 | 0.8 % |
+| noise | 3 | 43 | 14 | 16 | 0.8 % |
+| loopgain | 2 | 41 | 20 | 24 | 0.7 % |
+| iq | 2 | 25 | 12 | 15 | 0.5 % |
+| ota_blk | 3 | 22 | 7 | 8 | 0.4 % |
+| div_blk | 3 | 6 | 2 | 2 | 0.1 % |
+| all | 235 | 5487 | | | 100 % |
 
 ## Running it
 

@@ -527,21 +527,23 @@ precharge copies fed 1 uA in the low range, 20 pF was still 0.1 V short at the r
 startup_overshoot read 87.4 mV. Without the low range's offset, seed 15 sat 3.6 to 3.7 % low at -40
 C, 2 mA, 3.6 V in the low range (its servo at the rail there), and 6 of 60 trim runs gave no value.
 The kept form, in a whole `signoff run -j 3 signoff/boblet.toml` by hand on a worktree (core
-extracted) and with the same figures in the clean-clone CI run of 838ec42: diff_balance 0.044 uA
-sigma at 0, 1 and 20 mA; vout_trim_mc 0.85 % worst over 59 of 60 runs; pm_full 64.9 and pm_low 67.9
-degrees; release_settled_low 1.54 % (fast_hot), release_settled_low_cold 0.91 %; range_ready 94.6
-mV; startup_overshoot 49.1 mV; range_switch 263.9 mV (285.7 before); undershoot_low 222.4 mV at
-slow_cold and 155.9 / 153.9 mV at tt and fast_hot (213.4, 149.0 and 148.0 before). The one trim run
-without a value, tt seed 1, stops with a collapsed timestep in the low range after the switch from
-the full range, at a largest step of 1 us with both methods; its deck run by hand with 20 ns output
-steps settles at 1.198 V after Vout dips to 1.07 V for about 30 us while sv comes down 0.39 V, and a
-fourth try in the trim bench's settling decks, gear with steps of up to 20 ns, gets it through (0.27
-% after trim, `signoff sim trim` at tt with two seeds). The release of release_settled_low_cold
-under the 20 fixed seeds at -40 and 85 C (80 runs, `signoff sim` on a copy of the configuration with
-samples, not part of CI) leaves seeds 8 and 10 cycling at -40 C (11.2 and 13.3 %, 18.6 %) and five
-more runs 2.0 to 3.2 % off. A 12x hold on nb in the low range (XMhl with a fen-switched 8x copy
-beside it, in the boost group) on top of this form made it worse: 16 of the 80 runs outside, 11 of
-them cycling at -40 C, up to 28.1 %, so it is not kept.
+extracted) and with the same figures in the clean-clone CI run of 838ec42 (and in that of 05d852b,
+where the trim bench's fourth try below gives the last run a value, 60 of 60 within 0.85 %):
+diff_balance 0.044 uA sigma at 0, 1 and 20 mA; vout_trim_mc 0.85 % worst over 59 of 60 runs; pm_full
+64.9 and pm_low 67.9 degrees; release_settled_low 1.54 % (fast_hot), release_settled_low_cold 0.91
+%; range_ready 94.6 mV; startup_overshoot 49.1 mV; range_switch 263.9 mV (285.7 before);
+undershoot_low 222.4 mV at slow_cold and 155.9 / 153.9 mV at tt and fast_hot (213.4, 149.0 and 148.0
+before). The one trim run without a value, tt seed 1, stops with a collapsed timestep in the low
+range after the switch from the full range, with trap and gear at a largest step of 1 us and with
+gear at 0.1 us; its deck
+run by hand with 20 ns output steps settles at 1.198 V after Vout dips to 1.07 V for about 30 us
+while sv comes down 0.39 V, and a fourth try in the trim bench's settling decks, gear with steps of
+up to 20 ns, gets it through (0.27 % after trim, `signoff sim trim` at tt with two seeds). The
+release of release_settled_low_cold under the 20 fixed seeds at -40 and 85 C (80 runs, `signoff sim`
+on a copy of the configuration with samples, not part of CI) leaves seeds 8 and 10 cycling at -40 C
+(11.2 and 13.3 %, 18.6 %) and five more runs 2.0 to 3.2 % off. A 12x hold on nb in the low range
+(XMhl with a fen-switched 8x copy beside it, in the boost group) on top of this form made it worse:
+16 of the 80 runs outside, 11 of them cycling at -40 C, up to 28.1 %, so it is not kept.
 
 **Operating point off its equilibrium in servo_blk (closed).** With the 20 pF servo of attempt
 6, seed 8 at 1 mA read 1.14 uA at pg and Vout 1.120 V, while a 200 us transient from that point
