@@ -39,8 +39,8 @@ set drift_limit_pct 0.05
 # timestep often collapses ("trouble with node vref"), so they run at the
 # sign-off's reltol 1e-4 with steps of up to 1 us, first with trap, then with
 # gear where trap collapses, then with gear and steps of up to 0.1 us, and
-# last with gear and steps of up to 20 ns, which got through a switch to the
-# low range where all three others collapsed (tt seed 1, 30 s).
+# last with gear and steps of up to 20 ns, which gets through a switch to the
+# low range where all three others can collapse.
 # Trap gives gear's levels to 1 uV (tt and slow_cold) in three quarters of
 # gear's time, and gear collapses at fast_hot's enable edge. Trap at 1e-3
 # takes 60 % of the time where it gets through, but it collapsed on 6 of 14

@@ -66,9 +66,9 @@ XMpu pg pd2 vin vin sg13_hv_pmos w=12u l=1u ng=6
 * The OTA's replicas meet on sv, whose 20 pF and their output resistance
 * make the integrator. XMsv adds its current to the push diode over 0.55
 * Mohm of rhigh, which holds its transconductance near 1.5 uS and sets its
-* range above its rest at 1.8 V, where sv tops out near 1.76 V at ss and
-* -40 C. The DC gain falls at 20 mA, where the OTA's tracking tail raises
-* the replicas' current.
+* current range above its rest at 1.8 V, where the replicas leave sv the
+* least headroom. The DC gain falls at 20 mA, where the OTA's tracking tail
+* raises the replicas' current.
 XMsv pd2 sv ssv vss sg13_hv_nmos w=2u l=1u ng=1
 XRs1 ssv rs1 vss rhigh w=0.5u l=92.5u b=0
 XRs2 rs1 vss vss rhigh w=0.5u l=92.5u b=0
