@@ -70,11 +70,11 @@ range falls.
 
 ## Results
 
-The figures below come from the last CI run, `make test` on a clean clone of commit 05d852b
-(2026-12-26, SIGNOFF OPEN; the run of 838ec42, the same circuit, gave the same figures but for one
-trim run without a value), with boblet_bias, boblet_ota and boblet_diff simulated from their
-extracted layouts (fingers joined) and boblet_pass, boblet_div and boblet_ctrl from their
-schematics. Every missed row is in signoff/pending with its figure.
+The figures below come from the last CI run, `make test` on a clean clone of commit 3dc5c09
+(2026-12-26, SIGNOFF OPEN; the run of 05d852b, the same netlists, gave the same figures, and that of
+838ec42 the same but for one trim run without a value), with boblet_bias, boblet_ota and boblet_diff
+simulated from their extracted layouts (fingers joined) and boblet_pass, boblet_div and boblet_ctrl
+from their schematics. Every missed row is in signoff/pending with its figure.
 
 Each worst value is taken over the three sign-off corners and over the conditions of its row.
 The corners are tt (typical transistors and passives, 3.3 V, 27 C), slow_cold (ss, 1.8 V, -40 C,
@@ -140,33 +140,33 @@ schematic, the crossings with bias, OTA and boblet_diff extracted).
 
 ## Sign-off time
 
-The last CI run took 1061 s wall on 8 cores for `make test` and 5841 CPU-seconds (5779 s user, 62 s
-system), or 97 CPU-minutes against the 150 that a 2-core CI machine allows; the run of 838ec42
-before it, on the same circuit with three tries in the trim bench's settling decks, took 96. The
-runs of the circuit before the servo offset took 66 to 72 CPU-minutes: trim's mean run rose from 36
-to 55 s and stab's from 11 to 15 s with this circuit, a cause not traced further. The Makefile runs
-at most six simulations at once (SIGNOFF_JOBS): with eight at once the run of 6e5d5c0 took 155
-CPU-minutes, while a trim run then cost 57 to 60 CPU-seconds alone or six at once on this machine.
-Each bench's share of the models configuration, from `make times` in that run:
+The last CI run took 1107 s wall on 8 cores for `make test` and 6068 CPU-seconds (6003 s user, 65 s
+system), or 101 CPU-minutes against the 150 that a 2-core CI machine allows; the runs of 05d852b and
+838ec42 before it, on the same circuit, took 97 and 96. The runs of the circuit before the servo
+offset took 66 to 72 CPU-minutes: trim's mean run rose from 36 to 57 s and stab's from 11 to 16 s
+with this circuit, a cause not traced further. The Makefile runs at most six simulations at once
+(SIGNOFF_JOBS): with eight at once the run of 6e5d5c0 took 155 CPU-minutes, while a trim run then
+cost 57 to 60 CPU-seconds alone or six at once on this machine. Each bench's share of the models
+configuration, from `make times` in that run:
 
 | bench | runs | seconds | mean a run | longest run | share |
 |---|---|---|---|---|---|
-| trim | 63 | 3435 | 55 | 88 | 62.6 % |
-| stab | 42 | 615 | 15 | 20 | 11.2 % |
-| step | 14 | 302 | 22 | 28 | 5.5 % |
-| startup | 24 | 288 | 12 | 19 | 5.2 % |
-| rangesw | 6 | 255 | 42 | 52 | 4.6 % |
-| servo_blk | 61 | 223 | 4 | 6 | 4.1 % |
-| rangeload | 3 | 75 | 25 | 27 | 1.4 % |
-| diff_blk | 3 | 63 | 21 | 23 | 1.1 % |
-| whole | 3 | 49 | 16 | 19 | 0.9 % |
-| psrr | 3 | 45 | 15 | 16 | 0.8 % |
-| noise | 3 | 43 | 14 | 16 | 0.8 % |
-| loopgain | 2 | 41 | 20 | 24 | 0.7 % |
-| iq | 2 | 25 | 12 | 15 | 0.5 % |
-| ota_blk | 3 | 22 | 7 | 8 | 0.4 % |
-| div_blk | 3 | 6 | 2 | 2 | 0.1 % |
-| all | 235 | 5487 | | | 100 % |
+| trim | 63 | 3615 | 57 | 97 | 63.6 % |
+| stab | 42 | 670 | 16 | 21 | 11.8 % |
+| step | 14 | 324 | 23 | 29 | 5.7 % |
+| startup | 24 | 266 | 11 | 15 | 4.7 % |
+| rangesw | 6 | 235 | 39 | 48 | 4.1 % |
+| servo_blk | 61 | 211 | 3 | 6 | 3.7 % |
+| rangeload | 3 | 77 | 26 | 26 | 1.4 % |
+| diff_blk | 3 | 59 | 20 | 20 | 1.0 % |
+| psrr | 3 | 57 | 19 | 27 | 1.0 % |
+| whole | 3 | 47 | 16 | 16 | 0.8 % |
+| noise | 3 | 40 | 13 | 14 | 0.7 % |
+| loopgain | 2 | 34 | 17 | 19 | 0.6 % |
+| iq | 2 | 22 | 11 | 13 | 0.4 % |
+| ota_blk | 3 | 20 | 7 | 7 | 0.4 % |
+| div_blk | 3 | 9 | 3 | 4 | 0.2 % |
+| all | 235 | 5686 | | | 100 % |
 
 ## Running it
 
