@@ -116,7 +116,8 @@ with 100 pF, at typical, slow and fast transistors (162.4, 167.0 and 157.8 mV wi
 slow_cold and fast_hot passives, `signoff sim step` on this circuit outside CI, core extracted). There the OTA
 pulls pg up too slowly, so Vout rises through the whole 1 us release. The range_switch figure
 comes from a return to the full range 20 us after leaving it, before Vout has settled in the low
-range. A switch up from a settled low range moves Vout further.
+range. A switch up from a settled low range moves Vout further. After either switch, Vout can stay
+more than 2 % off for tens of microseconds, even at a constant load, while the servo rebalances.
 
 Over the 60 trim runs (20 seeds at each corner) every trimmed Vout lies within 0.85 %, and over
 the 60 diff_balance runs the current amplifier leaves -0.149 to +0.020 uA net in pg. Each circuit
