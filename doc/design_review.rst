@@ -299,3 +299,9 @@ fixes below are in the kept circuit.
      - High
      - Follower floor under gn, low range.
      - release_settled_low_cold.
+   * - L9
+     - Low range, 2 mA edge from 10 uA, 100 pF: the sink boost lowers pg in bursts; after the
+       servo change the last dip fell 155.9 mV.
+     - Medium
+     - Sink boost raised to 13x.
+     - undershoot_low at tt and fast_hot.

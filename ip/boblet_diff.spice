@@ -168,15 +168,19 @@ XMi3n rel relb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 * sink-only boost
 * A copy of the sink path's input current meets 1.5 times the push path's.
 * At rest the second is 1.5x the first, so nb sits near ground; on a large
-* fall the first rises as the second falls, and 12x the excess is sunk from
+* fall the first rises as the second falls, and 13x the excess is sunk from
 * pg. A 3x margin at rest left the boost too late at slow_cold. The copies
 * carry the full input currents, twice the first ones, into an output of half
 * the size, because the drawn nb has some 30 fF of wiring and the boost must
 * still fire within 40 ns at slow_cold; the gain from the input is unchanged.
+* On a 2 mA edge from 10 uA with 100 pF the boost lowers pg in bursts, and
+* the undershoot is the last dip before the edge ends: 12x left it at the
+* 150 mV limit at tt, while 14x and more leave Vout high for microseconds
+* after a light-load release with 10 pF at slow_cold.
 XMbc nb dn vin vin sg13_hv_pmos w=12.8u l=0.8u ng=4
 XMbt nb dp vss vss sg13_hv_nmos w=36u l=1u ng=6
 XMbd nb nb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-XMbo pg nb vss vss sg13_hv_nmos w=12u l=0.5u ng=6
+XMbo pg nb vss vss sg13_hv_nmos w=13.02u l=0.5u ng=6
 
 * edge detector
 * Ce couples vout onto y, an NMOS diode fed 2 Iq, Iq being a quarter of the

@@ -5,7 +5,7 @@ fast_hot corner: enable, a 0.1 to 20 mA load step, the range pin full to low and
 back, and disable. For every kit MOS it takes the largest magnitude of each terminal voltage over
 the run and lists those beyond the kit's SOA parameters for hv devices (3.0 V for Vgs, Vgd, Vgb
 and Vds, 1.6 V for Vdb and Vsb). The process specification rates hv gates at 3.3 V (NMOS only
-for L of 0.6 um or more). Vout under 20 mA was 1.197 V in this run.
+for L of 0.6 um or more). Vout under 20 mA was 1.196 V in this run.
 182 of 246 devices appear.
 
 | device | quantity | largest (V) | kit parameter (V) |
@@ -95,7 +95,7 @@ for L of 0.6 um or more). Vout under 20 mA was 1.197 V in this run.
 | xdut.xctrl.xnfen3 | vgb | 3.618 | 3.0 |
 | xdut.xctrl.xnfen3 | vgd | 3.618 | 3.0 |
 | xdut.xctrl.xnfen3 | vgs | 3.618 | 3.0 |
-| xdut.xctrl.xnfr1 | vdb | 3.674 | 1.6 |
+| xdut.xctrl.xnfr1 | vdb | 3.673 | 1.6 |
 | xdut.xctrl.xnfr1 | vds | 3.613 | 3.0 |
 | xdut.xctrl.xnfr1 | vgb | 3.730 | 3.0 |
 | xdut.xctrl.xnfr1 | vgd | 3.623 | 3.0 |
@@ -175,8 +175,8 @@ for L of 0.6 um or more). Vout under 20 mA was 1.197 V in this run.
 | xdut.xctrl.xnrd | vgb | 3.606 | 3.0 |
 | xdut.xctrl.xnrd | vgd | 3.605 | 3.0 |
 | xdut.xctrl.xnrd | vgs | 3.606 | 3.0 |
-| xdut.xctrl.xnrg1 | vdb | 3.107 | 1.6 |
-| xdut.xctrl.xnrg1 | vds | 3.107 | 3.0 |
+| xdut.xctrl.xnrg1 | vdb | 3.108 | 1.6 |
+| xdut.xctrl.xnrg1 | vds | 3.108 | 3.0 |
 | xdut.xctrl.xnrg1 | vgb | 3.603 | 3.0 |
 | xdut.xctrl.xnrg1 | vgd | 3.731 | 3.0 |
 | xdut.xctrl.xnrg1 | vgs | 3.603 | 3.0 |
@@ -184,12 +184,12 @@ for L of 0.6 um or more). Vout under 20 mA was 1.197 V in this run.
 | xdut.xctrl.xnrg2 | vgb | 3.603 | 3.0 |
 | xdut.xctrl.xnrg2 | vgd | 3.858 | 3.0 |
 | xdut.xctrl.xnrg2 | vgs | 3.731 | 3.0 |
-| xdut.xctrl.xnrg2 | vsb | 3.107 | 1.6 |
+| xdut.xctrl.xnrg2 | vsb | 3.108 | 1.6 |
 | xdut.xctrl.xnrg3 | vdb | 3.600 | 1.6 |
 | xdut.xctrl.xnrg3 | vds | 3.731 | 3.0 |
 | xdut.xctrl.xnrg3 | vgb | 3.614 | 3.0 |
 | xdut.xctrl.xnrg3 | vgd | 3.858 | 3.0 |
-| xdut.xctrl.xnrg3 | vsb | 3.107 | 1.6 |
+| xdut.xctrl.xnrg3 | vsb | 3.108 | 1.6 |
 | xdut.xctrl.xnrn | vdb | 3.606 | 1.6 |
 | xdut.xctrl.xnrn | vds | 3.606 | 3.0 |
 | xdut.xctrl.xnrn | vgb | 3.611 | 3.0 |
@@ -208,9 +208,9 @@ for L of 0.6 um or more). Vout under 20 mA was 1.197 V in this run.
 | xdut.xctrl.xnss | vgs | 3.128 | 3.0 |
 | xdut.xctrl.xnst | vdb | 3.601 | 1.6 |
 | xdut.xctrl.xnst | vds | 3.601 | 3.0 |
-| xdut.xctrl.xnst | vgb | 3.674 | 3.0 |
-| xdut.xctrl.xnst | vgd | 3.674 | 3.0 |
-| xdut.xctrl.xnst | vgs | 3.674 | 3.0 |
+| xdut.xctrl.xnst | vgb | 3.673 | 3.0 |
+| xdut.xctrl.xnst | vgd | 3.673 | 3.0 |
+| xdut.xctrl.xnst | vgs | 3.673 | 3.0 |
 | xdut.xctrl.xnsts1 | vdb | 3.031 | 1.6 |
 | xdut.xctrl.xnsts1 | vds | 3.031 | 3.0 |
 | xdut.xctrl.xnsts1 | vgb | 3.601 | 3.0 |
@@ -246,7 +246,7 @@ for L of 0.6 um or more). Vout under 20 mA was 1.197 V in this run.
 | xdut.xctrl.xpclamp | vgb | 3.603 | 3.0 |
 | xdut.xctrl.xpclamp | vgd | 3.608 | 3.0 |
 | xdut.xctrl.xpclamp | vgs | 3.603 | 3.0 |
-| xdut.xctrl.xpen1 | vdb | 2.777 | 1.6 |
+| xdut.xctrl.xpen1 | vdb | 2.779 | 1.6 |
 | xdut.xctrl.xpen1 | vgb | 3.600 | 3.0 |
 | xdut.xctrl.xpen1 | vgd | 3.602 | 3.0 |
 | xdut.xctrl.xpen1 | vgs | 3.600 | 3.0 |
@@ -254,12 +254,12 @@ for L of 0.6 um or more). Vout under 20 mA was 1.197 V in this run.
 | xdut.xctrl.xpen2 | vgb | 3.600 | 3.0 |
 | xdut.xctrl.xpen2 | vgd | 3.620 | 3.0 |
 | xdut.xctrl.xpen2 | vgs | 3.602 | 3.0 |
-| xdut.xctrl.xpen2 | vsb | 2.777 | 1.6 |
+| xdut.xctrl.xpen2 | vsb | 2.779 | 1.6 |
 | xdut.xctrl.xpen3 | vdb | 3.600 | 1.6 |
 | xdut.xctrl.xpen3 | vds | 3.611 | 3.0 |
 | xdut.xctrl.xpen3 | vgb | 3.620 | 3.0 |
 | xdut.xctrl.xpen3 | vgd | 3.612 | 3.0 |
-| xdut.xctrl.xpen3 | vsb | 2.777 | 1.6 |
+| xdut.xctrl.xpen3 | vsb | 2.779 | 1.6 |
 | xdut.xctrl.xpeon | vdb | 3.604 | 1.6 |
 | xdut.xctrl.xpeon | vds | 3.604 | 3.0 |
 | xdut.xctrl.xpeon | vgb | 3.620 | 3.0 |
@@ -358,7 +358,7 @@ for L of 0.6 um or more). Vout under 20 mA was 1.197 V in this run.
 | xdut.xctrl.xprd | vgb | 3.600 | 3.0 |
 | xdut.xctrl.xprd | vgd | 3.608 | 3.0 |
 | xdut.xctrl.xprd | vgs | 3.600 | 3.0 |
-| xdut.xctrl.xprg1 | vdb | 2.779 | 1.6 |
+| xdut.xctrl.xprg1 | vdb | 2.778 | 1.6 |
 | xdut.xctrl.xprg1 | vgb | 3.607 | 3.0 |
 | xdut.xctrl.xprg1 | vgd | 3.602 | 3.0 |
 | xdut.xctrl.xprg1 | vgs | 3.607 | 3.0 |
@@ -366,12 +366,12 @@ for L of 0.6 um or more). Vout under 20 mA was 1.197 V in this run.
 | xdut.xctrl.xprg2 | vgb | 3.607 | 3.0 |
 | xdut.xctrl.xprg2 | vgd | 3.858 | 3.0 |
 | xdut.xctrl.xprg2 | vgs | 3.602 | 3.0 |
-| xdut.xctrl.xprg2 | vsb | 2.779 | 1.6 |
+| xdut.xctrl.xprg2 | vsb | 2.778 | 1.6 |
 | xdut.xctrl.xprg3 | vdb | 3.600 | 1.6 |
 | xdut.xctrl.xprg3 | vds | 3.612 | 3.0 |
 | xdut.xctrl.xprg3 | vgb | 3.858 | 3.0 |
 | xdut.xctrl.xprg3 | vgd | 3.614 | 3.0 |
-| xdut.xctrl.xprg3 | vsb | 2.779 | 1.6 |
+| xdut.xctrl.xprg3 | vsb | 2.778 | 1.6 |
 | xdut.xctrl.xprn | vdb | 3.600 | 1.6 |
 | xdut.xctrl.xprn | vds | 3.600 | 3.0 |
 | xdut.xctrl.xprn | vgb | 3.991 | 3.0 |
@@ -382,10 +382,10 @@ for L of 0.6 um or more). Vout under 20 mA was 1.197 V in this run.
 | xdut.xctrl.xpron | vgb | 3.858 | 3.0 |
 | xdut.xctrl.xpron | vgd | 3.858 | 3.0 |
 | xdut.xctrl.xpron | vgs | 3.858 | 3.0 |
-| xdut.xctrl.xpst | vdb | 3.690 | 1.6 |
-| xdut.xctrl.xpst | vds | 3.690 | 3.0 |
+| xdut.xctrl.xpst | vdb | 3.689 | 1.6 |
+| xdut.xctrl.xpst | vds | 3.689 | 3.0 |
 | xdut.xctrl.xpst | vgb | 3.625 | 3.0 |
-| xdut.xctrl.xpst | vgd | 3.671 | 3.0 |
+| xdut.xctrl.xpst | vgd | 3.670 | 3.0 |
 | xdut.xctrl.xpst | vgs | 3.625 | 3.0 |
 | xdut.xctrl.xpsts1 | vdb | 3.638 | 1.6 |
 | xdut.xctrl.xpsts1 | vds | 3.638 | 3.0 |
@@ -393,7 +393,7 @@ for L of 0.6 um or more). Vout under 20 mA was 1.197 V in this run.
 | xdut.xctrl.xpsts1 | vgd | 3.608 | 3.0 |
 | xdut.xctrl.xpsts1 | vgs | 3.610 | 3.0 |
 | xdut.xctrl.xpsts2 | vdb | 3.991 | 1.6 |
-| xdut.xctrl.xpsts2 | vds | 3.040 | 3.0 |
+| xdut.xctrl.xpsts2 | vds | 3.041 | 3.0 |
 | xdut.xctrl.xpsts2 | vgb | 3.610 | 3.0 |
 | xdut.xctrl.xpsts2 | vgd | 3.608 | 3.0 |
 | xdut.xctrl.xpsts2 | vgs | 3.608 | 3.0 |
@@ -402,7 +402,7 @@ for L of 0.6 um or more). Vout under 20 mA was 1.197 V in this run.
 | xdut.xctrl.xpsts3 | vds | 3.608 | 3.0 |
 | xdut.xctrl.xpsts3 | vgb | 3.991 | 3.0 |
 | xdut.xctrl.xpsts3 | vgd | 3.611 | 3.0 |
-| xdut.xctrl.xpsts3 | vgs | 3.040 | 3.0 |
+| xdut.xctrl.xpsts3 | vgs | 3.041 | 3.0 |
 | xdut.xctrl.xpsts3 | vsb | 3.638 | 1.6 |
 | xdut.xdiff.xmbc | vdb | 3.600 | 1.6 |
 | xdut.xdiff.xmbc | vds | 3.600 | 3.0 |
