@@ -174,9 +174,9 @@ XMi3n rel relb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 * the size, because the drawn nb has some 30 fF of wiring and the boost must
 * still fire within 40 ns at slow_cold; the gain from the input is unchanged.
 * On a 2 mA edge from 10 uA with 100 pF the boost lowers pg in bursts, and
-* the undershoot is the last dip before the edge ends: 12x left it at the
-* 150 mV limit at tt, while 14x and more leave Vout high for microseconds
-* after a light-load release with 10 pF at slow_cold.
+* the undershoot is the last dip before the edge ends: 12x left it a few
+* millivolts over 150 mV at tt and fast_hot, while 14x and more leave Vout
+* high for microseconds after a light-load release with 10 pF at slow_cold.
 XMbc nb dn vin vin sg13_hv_pmos w=12.8u l=0.8u ng=4
 XMbt nb dp vss vss sg13_hv_nmos w=36u l=1u ng=6
 XMbd nb nb vss vss sg13_hv_nmos w=1u l=0.5u ng=1

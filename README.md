@@ -19,7 +19,7 @@ is raised. The flag follows the OTA's output current and lags a fast output by a
 nanoseconds, so after a release with 10 pF the boost still fires on the dip that follows, and a
 few times more while the output rings, for up to a few microseconds. In the low range a floor under
 the gate of the common gate's NMOS side keeps those pulses from building into a cycle in the nominal
-circuit; two of 20 mismatch seeds (3 of 80 runs) of that release still cycle at -40 C
+circuit; four of 20 mismatch seeds (5 of 80 runs) of that release still cycle at -40 C
 (signoff/pending).
 
 Every block is a hand-written SPICE subcircuit of sg13_hv devices, rppd resistors and cap_cmim
@@ -70,9 +70,8 @@ range falls.
 
 ## Results
 
-The figures below come from the last CI run, `make test` on a clean clone of commit 3dc5c09
-(2026-12-26, SIGNOFF OPEN; the run of 05d852b, the same netlists, gave the same figures, and that of
-838ec42 the same but for one trim run without a value), with boblet_bias, boblet_ota and boblet_diff
+The figures below come from the last CI run, `make test` on a clean clone of commit 8ee6be0
+(2026-12-30, SIGNOFF OPEN), with boblet_bias, boblet_ota and boblet_diff
 simulated from their extracted layouts (fingers joined) and boblet_pass, boblet_div and boblet_ctrl
 from their schematics. Every missed row is in signoff/pending with its figure.
 
@@ -89,23 +88,23 @@ worst-case passives) and fast_hot (ff, 3.6 V, 85 C, best-case passives).
 | pm_full | at least 45 deg | 64.9 deg | fast_hot, 10 pF, 200 uA | met |
 | pm_low | at least 45 deg | 67.9 deg | fast_hot, 10 pF, 200 uA | met |
 | loop_minimum_phase_full / _low (own) | within 10 deg of 0 at 1 Hz | -1.11 / -2.92 deg | tt, 100 pF | met |
-| undershoot_full / overshoot_full | at most 150 mV | 179.9 / 145.2 mV | slow_cold / fast_hot | missed / met |
-| undershoot_low / overshoot_low | at most 150 mV | 222.4 / 371.1 mV | slow_cold / fast_hot | missed |
-| release_settled_full / _low (own) | at most 2 % | 1.06 / 1.54 % | slow_cold / fast_hot, 10 pF | met |
-| release_settled_low_cold (own) | at most 2 % | 0.91 % | fast_hot at -40 C, 10 pF, no load | met |
+| undershoot_full / overshoot_full | at most 150 mV | 179.4 / 146.3 mV | slow_cold / fast_hot | missed / met |
+| undershoot_low / overshoot_low | at most 150 mV | 215.1 / 370.9 mV | slow_cold / fast_hot | missed |
+| release_settled_full / _low (own) | at most 2 % | 0.99 / 1.71 % | slow_cold, 10 pF | met |
+| release_settled_low_cold (own) | at most 2 % | 0.85 % | fast_hot at -40 C, 10 pF, no load | met |
 | iq_full / iq_low | at most 120 / 20 uA | 69.8 / 15.2 uA | tt | met |
 | loop_gain_dc | at least 40 dB | 94.9 dB | slow_cold, 1.8 V, 20 mA | met |
 | ota_saturation / pass_saturation | at least 0 mV | 131 / 261 mV | slow_cold, 1.8 V, 20 mA | met |
 | ota_saturation_noload (own) | at least 0 mV | 220 mV | fast_hot, no load | met |
 | startup_full / startup_low | at most 20 us | 31.9 / 32.0 us | slow_cold | missed |
 | startup_overshoot (own) | at most 60 mV | 49.1 mV | fast_hot, 10 pF, low range | met |
-| range_switch | at most 40 mV | 264 mV | fast_hot, 100 pF, return to the full range 20 us after leaving it | missed |
-| range_ready (own) | at most 150 mV | 94.6 mV | slow_cold | met |
-| fast_path_sign / fast_path_sink (own) | at most -10 mV / at least 50 uA | -222 mV / 62.2 uA | slow_cold | met |
+| range_switch | at most 40 mV | 284 mV | tt, 100 pF, return to the full range 20 us after leaving it | missed |
+| range_ready (own) | at most 150 mV | 94.5 mV | slow_cold | met |
+| fast_path_sign / fast_path_sink (own) | at most -10 mV / at least 50 uA | -231 mV / 65.8 uA | slow_cold | met |
 | ota_slew_fall / ota_slew_rise (own) | at least 1 V/us | 1.41 / 1.48 V/us | slow_cold | met |
 | diff_balance_0ma / 1ma / 20ma (own) | sigma at most 0.12 / 0.19 / 0.68 uA | 0.044 / 0.044 / 0.044 uA | tt | met |
 | diff_saturation_noload (own) | at least 0 mV | 133 mV | fast_hot | met |
-| settled-Vout rows (own) | at most 2 % | 0.98 % | step, low range, fast_hot | met |
+| settled-Vout rows (own) | at most 2 % | 1.01 % | step, full range, tt | met |
 | trim_step_min / trim_step_max (own) | 0.9 to 1.1 % a code | 0.94 / 1.07 % | div_blk | met |
 | psrr_1k (stretch) | at least 40 dB | 43.7 dB | slow_cold | met, printed |
 | noise (stretch) | at most 80 uVrms | 302 uVrms | fast_hot | missed, printed |
@@ -120,12 +119,12 @@ range. A switch up from a settled low range moves Vout further. After either swi
 more than 2 % off for tens of microseconds, even at a constant load, while the servo rebalances.
 
 Over the 60 trim runs (20 seeds at each corner) every trimmed Vout lies within 0.85 %, and over
-the 60 diff_balance runs the current amplifier leaves -0.149 to +0.020 uA net in pg. Each circuit
-change draws the seeds anew on the extracted netlist, whose devices are renumbered.
+the 60 diff_balance runs the current amplifier leaves -0.149 to +0.020 uA net in pg. A circuit
+change that renumbers the extracted netlist's devices draws the seeds anew.
 
-Some figures keep little margin: overshoot_full (4.8 mV at fast_hot), startup_overshoot (10.9 mV
-at fast_hot, 10 pF, low range) and release_settled_low (0.46 % at fast_hot); undershoot_low is
-missed at every corner, at tt and fast_hot by 5.9 and 3.9 mV.
+Some figures keep little margin: overshoot_full (3.7 mV at fast_hot), startup_overshoot (10.9 mV
+at fast_hot, 10 pF, low range) and release_settled_low (0.29 % at slow_cold); undershoot_low is
+met at tt and fast_hot with 6.6 and 9.5 mV to spare (143.4 and 140.5 mV) and missed at slow_cold.
 
 The three drawn blocks pass DRC, LVS and their own rows in their kind-analog configurations
 (signoff/boblet_bias.toml, boblet_ota.toml and boblet_diff.toml, each SIGNOFF PASS in the last
@@ -141,33 +140,37 @@ schematic, the crossings with bias, OTA and boblet_diff extracted).
 
 ## Sign-off time
 
-The last CI run took 1107 s wall on 8 cores for `make test` and 6068 CPU-seconds (6003 s user, 65 s
-system), or 101 CPU-minutes against the 150 that a 2-core CI machine allows; the runs of 05d852b and
-838ec42 before it, on the same circuit, took 97 and 96. The runs of the circuit before the servo
-offset took 66 to 72 CPU-minutes: trim's mean run rose from 36 to 57 s and stab's from 11 to 16 s
-with this circuit, a cause not traced further. The Makefile runs at most six simulations at once
-(SIGNOFF_JOBS): with eight at once the run of 6e5d5c0 took 155 CPU-minutes, while a trim run then
-cost 57 to 60 CPU-seconds alone or six at once on this machine. Each bench's share of the models
-configuration, from `make times` in that run:
+The last CI run took 1988 s wall on 8 cores for `make test` and 10830 CPU-seconds (10741 s user,
+89 s system), or 181 CPU-minutes, over the 150 that a 2-core CI machine allows (signoff/pending).
+Every bench took 1.6 to 2.5 times its CPU-seconds of the run of 3dc5c09 (101 CPU-minutes), those
+whose circuits did not change (ota_blk, div_blk, iq) as much as the others, and one ota_blk run
+alone at tt took 14.8 s afterwards on the same machine against a mean of 7 s in that run, so the
+rise is most likely the machine's speed; it is not traced further. Three step runs by hand shared
+the machine for about five minutes of the sign-off. The runs of the circuit before
+the servo offset took 66 to 72 CPU-minutes: trim's mean run rose from 36 to 57 s and stab's from
+11 to 16 s with that circuit, a cause not traced further. The Makefile runs at most six
+simulations at once (SIGNOFF_JOBS): with eight at once the run of 6e5d5c0 took 155 CPU-minutes,
+while a trim run then cost 57 to 60 CPU-seconds alone or six at once on that machine. Each bench's
+share of the models configuration, from `make times` in the last run:
 
 | bench | runs | seconds | mean a run | longest run | share |
 |---|---|---|---|---|---|
-| trim | 63 | 3615 | 57 | 97 | 63.6 % |
-| stab | 42 | 670 | 16 | 21 | 11.8 % |
-| step | 14 | 324 | 23 | 29 | 5.7 % |
-| startup | 24 | 266 | 11 | 15 | 4.7 % |
-| rangesw | 6 | 235 | 39 | 48 | 4.1 % |
-| servo_blk | 61 | 211 | 3 | 6 | 3.7 % |
-| rangeload | 3 | 77 | 26 | 26 | 1.4 % |
-| diff_blk | 3 | 59 | 20 | 20 | 1.0 % |
-| psrr | 3 | 57 | 19 | 27 | 1.0 % |
-| whole | 3 | 47 | 16 | 16 | 0.8 % |
-| noise | 3 | 40 | 13 | 14 | 0.7 % |
-| loopgain | 2 | 34 | 17 | 19 | 0.6 % |
-| iq | 2 | 22 | 11 | 13 | 0.4 % |
-| ota_blk | 3 | 20 | 7 | 7 | 0.4 % |
-| div_blk | 3 | 9 | 3 | 4 | 0.2 % |
-| all | 235 | 5686 | | | 100 % |
+| trim | 63 | 6063 | 96 | 175 | 59.7 % |
+| stab | 42 | 1223 | 29 | 41 | 12.0 % |
+| step | 14 | 724 | 52 | 78 | 7.1 % |
+| startup | 24 | 502 | 21 | 33 | 4.9 % |
+| servo_blk | 61 | 483 | 8 | 11 | 4.8 % |
+| rangesw | 6 | 451 | 75 | 94 | 4.4 % |
+| rangeload | 3 | 145 | 48 | 54 | 1.4 % |
+| diff_blk | 3 | 117 | 39 | 42 | 1.2 % |
+| whole | 3 | 93 | 31 | 32 | 0.9 % |
+| psrr | 3 | 90 | 30 | 31 | 0.9 % |
+| noise | 3 | 88 | 29 | 32 | 0.9 % |
+| loopgain | 2 | 65 | 32 | 37 | 0.6 % |
+| iq | 2 | 50 | 25 | 30 | 0.5 % |
+| ota_blk | 3 | 49 | 16 | 17 | 0.5 % |
+| div_blk | 3 | 16 | 5 | 6 | 0.2 % |
+| all | 235 | 10159 | | | 100 % |
 
 ## Running it
 

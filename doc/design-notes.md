@@ -553,17 +553,18 @@ dip before the edge ends, and the old 0.4 mV of margin went with the new servo a
 Tried at tt and fast_hot with `signoff sim step` (core extracted, each variant redrawn): a higher
 floor under gn (XMgf 2u, 4u, or XMgr doubled) read 156.3, 157.1 and 165.1 mV at tt; XMbd and XMbo
 doubled at the same gain 156.0 and 151.9 mV. A larger boost output works: 14x read 135.6 and 128.7
-mV, 16x 126.6 and 118.8 mV, but 14x left release_settled_low at 2.02 % at slow_cold (1.51 %
-before; Vout held high after the last burst) and 16x also 2.36 % there, with overshoot_full 154.7
-mV and step_settled_full 2.46 % at fast_hot. 13x (XMbo 13.02u, six fingers of 2.17 um, so the
-extraction keeps every device and its number) reads 143.4 and 140.6 mV, with release_settled_low
-1.71 % at slow_cold, overshoot_full 146.3 mV at fast_hot (145.2 before), step_settled_full 1.01 %
-at tt (0.69 before), undershoot_full 171.7 and 125.8 mV at tt and fast_hot (178.2 and 148.4), and
-every other step row as before or better; it is kept. range_switch reads 280.9 mV at fast_hot, 100 pF (263.9 before). Under the same 20 fixed
-seeds at fast_hot (80 runs, as above, same device numbers) 8 runs stay outside 2 % as before, but
-5 of them cycle at -40 C (seeds 6, 7, 15 with no load, seed 8 with both loads; up to 19.5 %)
-against 3, and seed 10 no longer cycles. A 13x output in five fingers of 2.6 um, which renumbers
-the extraction, read 23.8 % on its draw.
+mV, 16x 126.6 and 118.8 mV, but 14x left release_settled_low at 2.02 % at slow_cold (1.51 % before;
+Vout held high after the last burst) and 16x also 2.36 % there, with overshoot_full 154.7 mV and
+step_settled_full 2.46 % at fast_hot. 13x (XMbo 13.02u, six fingers of 2.17 um, so the extraction
+keeps every device and its number) reads 143.4 and 140.6 mV, with release_settled_low 1.71 % at
+slow_cold, overshoot_full 146.3 mV at fast_hot (145.2 before), step_settled_full 1.01 % at tt (0.69
+before), undershoot_full 171.7 and 125.8 mV at tt and fast_hot (178.2 and 148.4), and every other
+step row as before or better; it is kept. range_switch reads 280.9 mV at fast_hot, 100 pF (263.9
+before), and 284.3 mV at tt in the CI run of the kept circuit. Under the same 20 fixed seeds at
+fast_hot (80 runs, as above, same device numbers) 8 runs stay outside 2 % as before, but 5 of them
+cycle at -40 C (seeds 6, 7, 15 with no load, seed 8 with both loads; up to 19.5 %) against 3, and
+seed 10 no longer cycles. A 13x output in five fingers of 2.6 um, which renumbers the extraction,
+read 23.8 % on its draw.
 
 **Operating point off its equilibrium in servo_blk (closed).** With the 20 pF servo of attempt
 6, seed 8 at 1 mA read 1.14 uA at pg and Vout 1.120 V, while a 200 us transient from that point
