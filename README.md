@@ -70,10 +70,11 @@ range falls.
 
 ## Results
 
-The figures below come from the last CI run, `make test` on a clean clone of commit 8ee6be0
-(2026-12-30, SIGNOFF OPEN), with boblet_bias, boblet_ota and boblet_diff
-simulated from their extracted layouts (fingers joined) and boblet_pass, boblet_div and boblet_ctrl
-from their schematics. Every missed row is in signoff/pending with its figure.
+The figures below come from the last CI run, `make test` on a clean clone of commit 82e9ec2
+(2026-12-30, SIGNOFF OPEN; the run of 8ee6be0, the same netlists, gave the same figures), with
+boblet_bias, boblet_ota and boblet_diff simulated from their extracted layouts (fingers joined) and
+boblet_pass, boblet_div and boblet_ctrl from their schematics. Every missed row is in
+signoff/pending with its figure.
 
 Each worst value is taken over the three sign-off corners and over the conditions of its row.
 The corners are tt (typical transistors and passives, 3.3 V, 27 C), slow_cold (ss, 1.8 V, -40 C,
@@ -140,37 +141,38 @@ schematic, the crossings with bias, OTA and boblet_diff extracted).
 
 ## Sign-off time
 
-The last CI run took 1988 s wall on 8 cores for `make test` and 10830 CPU-seconds (10741 s user,
-89 s system), or 181 CPU-minutes, over the 150 that a 2-core CI machine allows (signoff/pending).
-Every bench took 1.6 to 2.5 times its CPU-seconds of the run of 3dc5c09 (101 CPU-minutes), those
-whose circuits did not change (ota_blk, div_blk, iq) as much as the others, and one ota_blk run
-alone at tt took 14.8 s afterwards on the same machine against a mean of 7 s in that run, so the
-rise is most likely the machine's speed; it is not traced further. Three step runs by hand shared
-the machine for about five minutes of the sign-off. The runs of the circuit before
-the servo offset took 66 to 72 CPU-minutes: trim's mean run rose from 36 to 57 s and stab's from
-11 to 16 s with that circuit, a cause not traced further. The Makefile runs at most six
-simulations at once (SIGNOFF_JOBS): with eight at once the run of 6e5d5c0 took 155 CPU-minutes,
-while a trim run then cost 57 to 60 CPU-seconds alone or six at once on that machine. Each bench's
-share of the models configuration, from `make times` in the last run:
+The last CI run took 2218 s wall on 8 cores for `make test` and 12119 CPU-seconds (12021 s user,
+99 s system), or 202 CPU-minutes, over the 150 that a 2-core CI machine allows (signoff/pending); the
+run of 8ee6be0 before it took 181. In that run every bench took 1.6 to 2.5 times its CPU-seconds of
+the run of 3dc5c09 (101 CPU-minutes), those whose circuits did not change (ota_blk, div_blk, iq) as
+much as the others, and one ota_blk run alone at tt took 14.8 s afterwards on the same machine
+against a mean of 7 s in that run, so the rise is most likely the machine's speed; it is not traced
+further. Three step runs by hand shared the machine for about five minutes of that sign-off;
+nothing else ran beside the last one. The runs of the circuit before the servo offset took 66 to 72
+CPU-minutes: trim's mean run rose from 36 to 57 s and stab's from 11 to 16 s with that circuit, a
+cause not traced further. The Makefile runs at most six simulations at once (SIGNOFF_JOBS): with
+eight at once the run of 6e5d5c0 took 155 CPU-minutes, while a trim run then cost 57 to 60
+CPU-seconds alone or six at once on that machine. Each bench's share of the models configuration,
+from `make times` in the last run:
 
 | bench | runs | seconds | mean a run | longest run | share |
 |---|---|---|---|---|---|
-| trim | 63 | 6063 | 96 | 175 | 59.7 % |
-| stab | 42 | 1223 | 29 | 41 | 12.0 % |
-| step | 14 | 724 | 52 | 78 | 7.1 % |
-| startup | 24 | 502 | 21 | 33 | 4.9 % |
-| servo_blk | 61 | 483 | 8 | 11 | 4.8 % |
-| rangesw | 6 | 451 | 75 | 94 | 4.4 % |
-| rangeload | 3 | 145 | 48 | 54 | 1.4 % |
-| diff_blk | 3 | 117 | 39 | 42 | 1.2 % |
-| whole | 3 | 93 | 31 | 32 | 0.9 % |
-| psrr | 3 | 90 | 30 | 31 | 0.9 % |
-| noise | 3 | 88 | 29 | 32 | 0.9 % |
-| loopgain | 2 | 65 | 32 | 37 | 0.6 % |
-| iq | 2 | 50 | 25 | 30 | 0.5 % |
-| ota_blk | 3 | 49 | 16 | 17 | 0.5 % |
-| div_blk | 3 | 16 | 5 | 6 | 0.2 % |
-| all | 235 | 10159 | | | 100 % |
+| trim | 63 | 7337 | 116 | 184 | 64.7 % |
+| stab | 42 | 1370 | 33 | 46 | 12.1 % |
+| step | 14 | 606 | 43 | 56 | 5.3 % |
+| startup | 24 | 535 | 22 | 33 | 4.7 % |
+| rangesw | 6 | 523 | 87 | 107 | 4.6 % |
+| servo_blk | 61 | 339 | 6 | 9 | 3.0 % |
+| rangeload | 3 | 129 | 43 | 46 | 1.1 % |
+| whole | 3 | 100 | 33 | 34 | 0.9 % |
+| diff_blk | 3 | 92 | 31 | 31 | 0.8 % |
+| psrr | 3 | 75 | 25 | 27 | 0.7 % |
+| noise | 3 | 67 | 22 | 25 | 0.6 % |
+| loopgain | 2 | 65 | 32 | 42 | 0.6 % |
+| iq | 2 | 55 | 28 | 32 | 0.5 % |
+| ota_blk | 3 | 35 | 12 | 13 | 0.3 % |
+| div_blk | 3 | 12 | 4 | 4 | 0.1 % |
+| all | 235 | 11340 | | | 100 % |
 
 ## Running it
 

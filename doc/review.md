@@ -32,7 +32,7 @@ design notes describe.
 | R19 | pole table in doc/loop-plan.md beside pm_full and pm_low | worst fast-path lag 127 deg against the 125 deg budget (loop plan) | loop plan; CI | open: 2 deg over the budget |
 | R20 | diff_saturation_noload (own row) | 133 mV (fast_hot) | CI | closed |
 | R21 | fast_path_sink | as R4 | CI; boblet_diff configuration | closed, extracted block |
-| R22 | CI's wall and CPU time and each bench's share in the README | 181 CPU-minutes (limit 150), 1988 s wall on 8 cores with at most six runs at once, trim 59.7 % of the bench time; every bench 1.6 to 2.5 times its CPU-seconds of the run before, unchanged ones too | CI | open: over the limit on this machine |
+| R22 | CI's wall and CPU time and each bench's share in the README | 202 CPU-minutes (limit 150), 2218 s wall on 8 cores with at most six runs at once, trim 64.7 % of the bench time; every bench, unchanged ones too, at 1.6 to 2.5 times its CPU-seconds of the run of 3dc5c09 in the run of 8ee6be0 (181) | CI | open: over the limit on this machine |
 | S3 | release_settled_full and release_settled_low (own rows), 10 pF, no load after the release | 0.99 / 1.71 % worst (slow_cold), with the level flag | CI | closed |
 | S4 | pm_full and loop_minimum_phase_full give a value at every point; servo_blk judges only operating points that hold | every stab point gives a value; all 61 servo_blk runs give a value | CI | closed |
 | L1 | offsets forced on the flag's sink copy XMh1, 250 us, low range, no load, 100 pF, and after a 2 mA release at 10 pF; vout_trim_mc | -8 mV: no change; -16 mV: Vout 1.1952 V (tt, 1.1949 V without the offset), 1.1981 V (slow_cold), 1.1973 V (fast_hot, 1.8 V), 1.1952 V after the release; -24 mV: 1.2044 V, sv 0.70 V; vout_trim_mc as S1 | by hand; CI | lock closed; S1 open |
