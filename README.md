@@ -87,7 +87,7 @@ worst-case passives) and fast_hot (ff, 3.6 V, 85 C, best-case passives).
 | vout_trim_mc | at most 2.0 % | 0.85 % | tt seed 16 | met |
 | vout_untrimmed (stretch) | reported | -1.01 to +0.20 % over the 60 runs | | printed |
 | pm_full | at least 45 deg | 64.9 deg | fast_hot, 10 pF, 200 uA | met |
-| pm_low | at least 45 deg | 67.9 deg | fast_hot, 10 pF, 200 uA | met |
+| pm_low | at least 45 deg | 67.8 deg | fast_hot, 10 pF, 200 uA | met |
 | loop_minimum_phase_full / _low (own) | within 10 deg of 0 at 1 Hz | -1.11 / -2.92 deg | tt, 100 pF | met |
 | undershoot_full / overshoot_full | at most 150 mV | 179.4 / 146.3 mV | slow_cold / fast_hot | missed / met |
 | undershoot_low / overshoot_low | at most 150 mV | 215.1 / 370.9 mV | slow_cold / fast_hot | missed |

@@ -11,7 +11,7 @@ design notes describe.
 |---|---|---|---|---|
 | R1 | pm_full at zero load, every corner; ota_saturation_noload (own row) at fast_hot | pm_full at zero load 99.7 deg or more at every corner; OTA margin at zero load, fast_hot: 220 mV | CI | closed |
 | R2 | pm_full at 200 uA, 2 mA and 20 mA | 64.9 to 136.1 deg on all 18 points | CI | closed |
-| R3 | every pm_low point; range_switch | pm_low 67.9 deg or more on all 18 points; range_switch 284 mV (limit 40) | CI | pm_low closed; range_switch open |
+| R3 | every pm_low point; range_switch | pm_low 67.8 deg or more on all 18 points; range_switch 284 mV (limit 40) | CI | pm_low closed; range_switch open |
 | R4 | diff_blk: fast_path_sign and fast_path_sink (own rows); overshoot rows | pg falls 231 to 353 mV; sink 65.8 uA worst (slow_cold), extracted block; overshoot_full 146.3 mV, overshoot_low 370.9 mV | CI | open: overshoot_low |
 | R5 | pass_saturation and loop_gain_dc at slow_cold | pass margin 261 mV, loop gain 94.9 dB, OTA margin 131 mV at 1.8 V, 20 mA, slow_cold | CI | closed |
 | R6 | range_switch at 10 and 100 pF on every corner | 192 to 284 mV | CI | open |
